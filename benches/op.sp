@@ -14,7 +14,7 @@ let s2d_cm_v = (v(xrx.s2dp) + v(xrx.s2dn))/2
 let s2d_offset_mv = (v(xrx.s2dp) - v(xrx.s2dn))*1e3
 let out_cm_v = (v(outp) + v(outn))/2
 let out_offset_mv = (v(outp) - v(outn))*1e3
-let servo_ua = @n.xrx.xtia.xmps.nsg13_lv_pmos[ids]*1e6
+let servo_ua = @n.xrx.xservo.xmps.nsg13_lv_pmos[ids]*1e6
 let mn1a_ua = @n.xrx.xtia.xmn1a.nsg13_lv_nmos[ids]*1e6
 let mn1b_ua = @n.xrx.xtia.xmn1b.nsg13_lv_nmos[ids]*1e6
 echo "in_v = $&in_v"
@@ -40,7 +40,7 @@ let margin_mp2b_mv = (abs(@n.xrx.xtia.xmp2b.nsg13_lv_pmos[vds]) - abs(@n.xrx.xti
 echo "margin_mp2b_mv = $&margin_mp2b_mv"
 let margin_tail_mv = (abs(@n.xrx.xtia.xmpt.nsg13_lv_pmos[vds]) - abs(@n.xrx.xtia.xmpt.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_tail_mv = $&margin_tail_mv"
-let margin_servo_mv = (abs(@n.xrx.xtia.xmps.nsg13_lv_pmos[vds]) - abs(@n.xrx.xtia.xmps.nsg13_lv_pmos[vdss]))*1e3
+let margin_servo_mv = (abs(@n.xrx.xservo.xmps.nsg13_lv_pmos[vds]) - abs(@n.xrx.xservo.xmps.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_servo_mv = $&margin_servo_mv"
 let margin_follower_mv = (abs(@n.xrx.xbufp.xmf.nsg13_lv_nmos[vds]) - abs(@n.xrx.xbufp.xmf.nsg13_lv_nmos[vdss]))*1e3
 echo "margin_follower_mv = $&margin_follower_mv"

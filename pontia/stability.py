@@ -52,7 +52,7 @@ class Condition:
 LOOPS = {
     "regulation_in": Loop("regulation", "tia_input", "xrx.xtia", "IN", 1e4, 2e10, "mhz", False),
     "regulation_source": Loop("", "tia_input", "xrx.xtia", "F", 1e4, 2e10, "mhz", False),
-    "dc_loop": Loop("dc_loop", "tia_input", "xrx.xtia", "SG", 1.0, 1e9, "khz", True),
+    "dc_loop": Loop("dc_loop", "dc_servo", "xrx.xservo", "SG", 1.0, 1e9, "khz", True),
     "cmfb": Loop("cmfb", "gain_stage", "xrx.xgain", "PGATE", 1e3, 2e10, "mhz", True),
 }
 UNITS = {"hz": (1.0, "Hz"), "khz": (1e3, "kHz"), "mhz": (1e6, "MHz")}

@@ -144,7 +144,7 @@ def run_bench(tmp_path, netlist_text):
 
 
 def test_renamed_net_fails_with_no_figure(tmp_path):
-    text = (ROOT / "cells" / "tia_input.spice").read_text() + (ROOT / "cells" / "gain_stage.spice").read_text()
+    text = "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in ("tia_input", "dc_servo", "gain_stage"))
     result = run_bench(tmp_path, text.replace(" SG ", " SX "))
     assert result.returncode != 0
     assert "no net SG" in result.stderr
@@ -155,7 +155,7 @@ def test_renamed_net_fails_with_no_figure(tmp_path):
 def test_missing_cell_fails_with_no_figure(tmp_path):
     result = run_bench(tmp_path, (ROOT / "cells" / "tia_input.spice").read_text())
     assert result.returncode != 0
-    assert "no subcircuit gain_stage" in result.stderr
+    assert "no subcircuit dc_servo" in result.stderr
     assert "=" not in result.stdout
 
 
