@@ -53,8 +53,8 @@ echo "pair_margin_mv = $&pair_margin_mv"
 * INPUT STAGE SIGNALS
 * Signal on each input device's gate and source at 100 MHz, over the signal on IN.
 ac lin 1 100e6 100e6
-let mn1a_gate = mag(v(xrx.xtia.d2a))/mag(v(in))
-let mn1b_gate = mag(v(xrx.xtia.d2b))/mag(v(in))
+let mn1a_gate = mag(v(xrx.xtia.ga))/mag(v(in))
+let mn1b_gate = mag(v(xrx.xtia.gb))/mag(v(in))
 let mn1b_source = mag(v(xrx.xtia.f))/mag(v(in))
 echo "mn1a_gate_over_in = $&mn1a_gate"
 echo "mn1b_gate_over_in = $&mn1b_gate"

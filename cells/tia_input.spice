@@ -1,51 +1,72 @@
-.subckt tia_input VDD VSS IN S2DP S2DN SW1B SW2B SW3B IBP_TIA1
+.subckt tia_input VDD VSS IN S2DP S2DN SW1B SW2B SW3B SW3 IBP_TIA1
 * INPUT SINK AND COMMON-GATE DEVICE
-XRIN IN VSS VSS rppd w=2u l=6.6u b=0                 ; 860 Ohm, MN1B's current plus 17 uA for the servo
-XMN1A S2DP D2A IN VSS sg13_lv_nmos w=60u l=0.25u ng=12  ; 6 uA/um, short enough for the input pole
+XRIN IN VSS VSS rppd w=2u l=22u b=0                  ; 2.87 kOhm
+XMN1A S2DP GA IN VSS sg13_lv_nmos w=5u l=0.13u ng=2    ; strong inversion keeps gm1 low
+
+* SETTING 0 CURRENT
+* At the lowest setting a 0.5 mA pp photocurrent swings both input devices by 0.25 mA either way, so
+* an extra IN sink and three more antiphase devices are switched in. Noise does not count there.
+XRIN0 IN S0 VSS rppd w=2u l=9.2u b=0                   ; 1.2 kOhm
+XSIN0 S0 SW3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * REGULATION PAIR
-XMPD IBP_TIA1 IBP_TIA1 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
+XMPD IBP_TIA1 IBP_TIA1 VDD VDD sg13_lv_pmos w=8u l=0.2u ng=2
 XRTF IBP_TIA1 TG VSS rppd w=0.5u l=96u b=0           ; 50 kOhm with CTF keeps the mirror's noise out of band
 XCTF VDD TG VDD VDD sg13_lv_pmos w=40u l=25u ng=4      ; 11 pF
-XMPT T TG VDD VDD sg13_lv_pmos w=480u l=0.5u ng=96     ; 120 x 20 uA
-XMP2A D2A IN T VDD sg13_lv_pmos w=200u l=0.13u ng=40   ; short L for fT, gm/I near 11
-XMP2B D2B F T VDD sg13_lv_pmos w=200u l=0.13u ng=40
+XMPT T TG VDD VDD sg13_lv_pmos w=800u l=0.2u ng=160    ; 100 x 20 uA
+XMP2A D2A IN T VDD sg13_lv_pmos w=160u l=0.2u ng=32
+XMP2B D2B VREF T VDD sg13_lv_pmos w=160u l=0.2u ng=32
 
-* PAIR LOADS
-* Each load is a resistor over a diode near MN1A's current density, so D2A sits one MN1A Vgs above IN.
-XRA D2A RPA VSS rppd w=2u l=2.25u b=0                 ; sets IN near 0.34 V
-XMRA RPA RPA VSS VSS sg13_lv_nmos w=240u l=0.25u ng=48
-XRB D2B RPB VSS rppd w=2u l=2.25u b=0
-XMRB RPB RPB VSS VSS sg13_lv_nmos w=240u l=0.25u ng=48
+* PAIR REFERENCE
+XMPR X X VDD VDD sg13_lv_pmos w=1.9u l=0.2u ng=1       ; the pair's density at 10 uA
+XRX X VREFR VSS rppd w=0.5u l=67.9u b=0                ; 35 kOhm
+XRREF VREFR VSS VSS rppd w=0.5u l=53.3u b=0            ; 28 kOhm, IN near 0.44 of VDD less the pair's Vsg
+XRRF VREFR VREF VSS rppd w=0.5u l=385u b=0             ; 200 kOhm
+XCRF VDD VREF VDD VDD sg13_lv_pmos w=200u l=1u ng=40
 
-* CROSS-COUPLED ANTIPHASE DEVICE
-* The pair compares IN with F, MN1B's source, and MF copies D2A onto F. So MN1B is driven at its gate
-* from IN through the pair and at its source from MN1A's gate, and MN1A at its gate from F. MN1B is
-* wider than MN1A because its gate-source signal is the smaller one.
-XMN1B S2DN D2B F VSS sg13_lv_nmos w=140u l=0.25u ng=28
-XMF VDD D2A F VSS sg13_lv_nmos w=140u l=0.25u ng=28
-XRF F VSS VSS rppd w=4u l=4.5u b=0                     ; 290 Ohm, 1.2 mA
+* MIRROR LOAD
+XMLB D2B D2B VSS VSS sg13_lv_nmos w=48u l=0.6u ng=8
+XMLA D2A D2B VSS VSS sg13_lv_nmos w=48u l=0.6u ng=8
+
+* LEVEL SHIFT
+XMPFS GA TG VDD VDD sg13_lv_pmos w=80u l=0.2u ng=16   ; 0.2 mA
+XMFA VSS D2A GA GA sg13_lv_pmos w=40u l=0.13u ng=8
+
+* ANTIPHASE DEVICE
+XMN1B S2DN GB F VSS sg13_lv_nmos w=54u l=0.13u ng=8
+XMN1B0 B0 GB F VSS sg13_lv_nmos w=162u l=0.13u ng=24     ; three more copies of MN1B at setting 0
+XSB0 S2DN SW3B B0 VDD sg13_lv_pmos w=20u l=0.13u ng=4   ; in the drain, so only its junction is on S2DN
+XMF VDD GA F VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XRF F VSS VSS rppd w=4u l=4.5u b=0
+XRF0 F SF0 VSS rppd w=2u l=9.2u b=0                      ; carries MN1B0's current, so F holds its level
+XSF0 SF0 SW3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+
+* ANTIPHASE BIAS
+XMPRB DREP X VDD VDD sg13_lv_pmos w=3.8u l=0.2u ng=2    ; twice the reference chain, so MN1B follows the IN sink
+XMRB DREP DREP F VSS sg13_lv_nmos w=19.7u l=0.13u ng=2
+XRGB DREP GB VSS rppd w=0.5u l=385u b=0              ; 200 kOhm
+XCGB VSS GB VSS VSS sg13_lv_nmos w=40u l=10u ng=4
 
 * OUTPUT LOADS
-XRLP VDD S2DP VSS rppd w=4u l=7.7u b=0                 ; 500 Ohm
-XRLN VDD S2DN VSS rppd w=4u l=7.7u b=0
+XRLP VDD S2DP VSS rppd w=2u l=7.7u b=0                 ; 1 kOhm
+XRLN VDD S2DN VSS rppd w=2u l=7.7u b=0
 
 * GAIN SEGMENTS
 * Switches sit between the two halves of each segment, so their junctions stay off S2DP and S2DN.
-XRG1P S2DP G1P VSS rppd w=2u l=2.0u b=0
-XSW1 G1P SW1B G1N VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XRG1N G1N S2DN VSS rppd w=2u l=2.0u b=0
-XRG2P S2DP G2P VSS rppd w=2u l=0.8u b=0
-XSW2 G2P SW2B G2N VDD sg13_lv_pmos w=20u l=0.13u ng=4
-XRG2N G2N S2DN VSS rppd w=2u l=0.8u b=0
-XRG3P S2DP G3P VSS rppd w=4u l=0.75u b=0
-XSW3 G3P SW3B G3N VDD sg13_lv_pmos w=40u l=0.13u ng=8
-XRG3N G3N S2DN VSS rppd w=4u l=0.75u b=0
+XRG1P S2DP G1P VSS rppd w=2u l=4.0u b=0
+XSW1 G1P SW1B G1N VDD sg13_lv_pmos w=5u l=0.13u ng=1
+XRG1N G1N S2DN VSS rppd w=2u l=4.0u b=0
+XRG2P S2DP G2P VSS rppd w=2u l=1.6u b=0
+XSW2 G2P SW2B G2N VDD sg13_lv_pmos w=10u l=0.13u ng=2
+XRG2N G2N S2DN VSS rppd w=2u l=1.6u b=0
+XRG3P S2DP G3P VSS rppd w=2u l=0.75u b=0
+XSW3 G3P SW3B G3N VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XRG3N G3N S2DN VSS rppd w=2u l=0.75u b=0
 
 * WIRE LOADS
 C_IN IN VSS 15f
 C_D2A D2A VSS 8f
-C_D2B D2B VSS 8f
+C_GA GA VSS 6f
 C_F F VSS 8f
 C_T T VSS 6f
 C_S2DP S2DP VSS 10f
