@@ -235,6 +235,18 @@ def report(figures, failed):
     return lines
 
 
+def conclude(figures, failed):
+    """Figure lines to print and the exit status of the bench.
+
+    A loop with a condition that gave no margin prints no figure of its own, so its row fails as not
+    measured, while the other loops are still judged. A loop with no row of its own has nothing that
+    could fail in that way, so a condition of it that fails stops the whole bench with no figure.
+    """
+    if any(not LOOPS[condition.loop].figure for condition in failed):
+        return [], 1
+    return report(figures, failed), 0
+
+
 def main():
     try:
         header, netlist, directory = environment()
@@ -243,16 +255,16 @@ def main():
         print(f"stability: {error}", file=sys.stderr)
         return 1
 
-    # A loop with a condition that gave no margin prints no figure of its own, so its row fails as
-    # not measured, while the other loops are still judged.
-    print("\n".join(report(figures, failures)))
+    lines, status = conclude(figures, failures)
+    if lines:
+        print("\n".join(lines))
     for failure in failures.values():
         print(f"stability: {failure}", file=sys.stderr)
     if failures:
         first = next(iter(failures.values()))
         print(f"stability: {len(failures)} of {len(CONDITIONS)} conditions gave no margin, the first is {first}",
               file=sys.stderr)
-    return 0
+    return status
 
 
 if __name__ == "__main__":

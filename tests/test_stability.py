@@ -9,8 +9,9 @@ import pytest
 
 from pontia import MeasurementError
 from pontia.loopgain import break_loop, phase_margin
-from pontia.stability import (CONDITIONS, LOOPS, SimulationError, deck_text, loop_ratio, measure, probe_vectors,
-                              report, simulate)
+from pontia import stability
+from pontia.stability import (CONDITIONS, LOOPS, SimulationError, conclude, deck_text, loop_ratio, measure,
+                              probe_vectors, report, simulate)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "loopgain"
@@ -45,6 +46,61 @@ def test_two_pole_amplifier_in_ngspice(tmp_path):
     assert expected == pytest.approx(51.9, abs=0.05)
     assert margin == pytest.approx(expected, abs=0.5)
     assert where == pytest.approx(crossing, rel=0.01)
+
+
+def loop_runs(tmp_path, case, loop):
+    """Voltage and current runs of a case netlist broken at its feedback resistor, over the loop's sweep."""
+    loop_break = break_loop((CASES / case).read_text(), "amp", "OUT", pins=[("RF", 1)])
+    runs = []
+    for injection in ("voltage", "current"):
+        netlist = tmp_path / f"{injection}.spice"
+        netlist.write_text(getattr(loop_break, injection))
+        text = deck_text(f"{case}, {injection} injection", [netlist], [], [], loop.start, loop.stop,
+                         probe_vectors("xamp", loop_break), f"{injection}.txt")
+        runs.append(simulate(tmp_path, injection, text, loop.start, loop.stop))
+    return runs
+
+
+def test_source_side_loop_at_unity_fails_the_bench(tmp_path, monkeypatch, capsys):
+    loop = LOOPS["regulation_source"]
+    runs = loop_runs(tmp_path, "peaking.spice", loop)
+    frequency, ratio = loop_ratio(*runs)
+    peak = int(np.argmax(abs(ratio)))
+    assert abs(ratio[peak]) == pytest.approx(2e-3 * (2e3 * 20e3 / 22e3) * 0.5, rel=0.02)
+    assert frequency[peak] == pytest.approx(1e8, rel=0.05)
+    with pytest.raises(MeasurementError, match="reaches"):
+        measure(loop, *runs)
+
+    source_side = next(condition for condition in CONDITIONS
+                       if condition.loop == "regulation_source" and condition.tag == "g3")
+    figures = {condition: (60.0, 1.0) for condition in CONDITIONS if condition != source_side}
+    failed = {source_side: "regulation_source g3: |T| reaches 1.82"}
+    assert conclude(figures, failed) == ([], 1)
+
+    header = tmp_path / "header.spice"
+    monkeypatch.setattr(stability, "environment", lambda: (header, header, tmp_path))
+    monkeypatch.setattr(stability, "run_bench", lambda *arguments: (figures, failed))
+    assert stability.main() == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "reaches 1.82" in output.err
+
+
+def test_sound_loops_pass_the_bench(monkeypatch, capsys, tmp_path):
+    rising = {condition: (60.0 + index, 1.0) for index, condition in enumerate(CONDITIONS)}
+    falling = {condition: (90.0 - index, 1.0) for index, condition in enumerate(CONDITIONS)}
+    lines, status = conclude(rising, {})
+    assert status == 0
+    assert {"regulation_pm_deg = 60", "dc_loop_pm_deg = 68", "cmfb_pm_deg = 76"} <= set(lines)
+    lines, status = conclude(falling, {})
+    assert status == 0
+    assert {"regulation_pm_deg = 87", "dc_loop_pm_deg = 75", "cmfb_pm_deg = 74"} <= set(lines)
+
+    header = tmp_path / "header.spice"
+    monkeypatch.setattr(stability, "environment", lambda: (header, header, tmp_path))
+    monkeypatch.setattr(stability, "run_bench", lambda *arguments: (rising, {}))
+    assert stability.main() == 0
+    assert "dc_loop_pm_deg = 68" in capsys.readouterr().out.splitlines()
 
 
 def test_failed_ngspice_run_raises(tmp_path):
