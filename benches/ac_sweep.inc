@@ -20,10 +20,20 @@ while setting < 4
   meas ac zmax max zdb from=1e5 to=2e10
   let target = z100 - 3
   meas ac bw when zdb=target fall=1 from=100e6
+
+  * A failed measure keeps its sentinel, which stops the bench with no figure.
   if z100 < -1e8
+    echo "ac sweep: no transimpedance at 100 MHz, setting $&setting"
+    quit 1
+  end
+
+  * A window that misses the sweep gives 0 rather than a failure, so the peak must reach the 100 MHz value.
+  if zmax < z100 - 1e-3
+    echo "ac sweep: peak search found less than the 100 MHz value, setting $&setting"
     quit 1
   end
   if bw < 0
+    echo "ac sweep: no -3 dB crossing above 100 MHz, setting $&setting"
     quit 1
   end
   let peak = zmax - z100
