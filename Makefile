@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pontia.toml
 BENCHES := ac ac_cpd2p5 noise compress power receive prbs balance stability startup powerup op
 
-.PHONY: test unit signoff typical decoder clean
+.PHONY: test unit signoff typical decoder crossings clean
 
 # CI entry point
 test: unit signoff
@@ -25,6 +25,22 @@ typical:
 
 decoder:
 	$(SIGNOFF) sim $(CONFIG) decoder
+
+# Each block's shortest bench at the crossings of tools/crossings.toml, outside CI. Every crossing is
+# run and written to doc/crossings.rst, misses too, and the target fails at the end if any was missed.
+CROSSINGS := ff_1v14_hot ss_1v26_cold ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSSING_BENCHES := startup decoder op balance_corners gain_block ac
+
+crossings:
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@failed=""; for crossing in $(CROSSINGS); do \
+	    echo "crossing $$crossing"; \
+	    $(SIGNOFF) sim tools/crossings.toml $(CROSSING_BENCHES) --corner $$crossing --samples 0 -j 2 \
+	        --out build/crossings/$$crossing > build/crossings/$$crossing.log 2>&1 || failed="$$failed $$crossing"; \
+	done; \
+	python3 tools/crossings.py --config tools/crossings.toml --runs build/crossings --crossings $(CROSSINGS) \
+	    --benches $(CROSSING_BENCHES) --command "make crossings" doc/crossings.rst || exit 1; \
+	if [ -n "$$failed" ]; then echo "missed or failed:$$failed (logs in build/crossings/CROSSING.log)"; exit 1; fi
 
 clean:
 	rm -rf build

@@ -16,10 +16,10 @@ while setting < 4
   let z100 = -1e9
   let zmax = -1e9
   let bw = -1
-  meas ac z100 find zdb at=100e6
-  meas ac zmax max zdb from=1e5 to=2e10
+  meas ac z100 find zdb at=100e6 > /dev/null
+  meas ac zmax max zdb from=1e5 to=2e10 > /dev/null
   let target = z100 - 3
-  meas ac bw when zdb=target fall=1 from=100e6
+  meas ac bw when zdb=target fall=1 from=100e6 > /dev/null
 
   * A failed measure keeps its sentinel, which stops the bench with no figure.
   if z100 < -1e8
