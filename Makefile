@@ -33,6 +33,7 @@ CROSSING_BENCHES := startup decoder op balance_corners gain_block ac
 
 crossings:
 	@rm -rf build/crossings && mkdir -p build/crossings
+	@python3 tools/crossings.py --runs build/crossings --start
 	@failed=""; for crossing in $(CROSSINGS); do \
 	    echo "crossing $$crossing"; \
 	    $(SIGNOFF) sim tools/crossings.toml $(CROSSING_BENCHES) --corner $$crossing --samples 0 -j 2 \

@@ -93,12 +93,14 @@ def read_crossing(folder, crossing, benches, names):
 
 # DOCUMENT
 
-def list_table(header, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
-    for cells in [header] + rows:
-        lines.append(f"   * - {cells[0]}")
-        lines.extend(f"     - {cell}" for cell in cells[1:])
-    return lines + [""]
+def simple_table(header, rows):
+    widths = [max(len(str(cells[column])) for cells in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [rule, line(header), rule] + [line(cells) for cells in rows] + [rule, ""]
 
 
 def passives(corner):
@@ -115,10 +117,10 @@ def document(crossings, benches, corners, results, failed_runs, commit, command)
              f"The run was made at commit ``{commit}`` by ``{command}``. For each crossing it ran::", "",
              f"   signoff sim tools/crossings.toml {' '.join(benches)} --corner CROSSING --samples 0", ""]
 
-    lines += list_table(["Crossing", "Process", "Supply (V)", "Temperature (C)", "Passives"],
-                        [[name, corners[name]["process"], f"{corners[name]['vdd']:g}", f"{corners[name]['temp']:g}",
-                          passives(corners[name])] for name in crossings], [20, 12, 12, 16, 12])
-    lines += list_table(["Bench", "Block"], [[f"``{bench}``", BLOCKS[bench]] for bench in benches], [20, 40])
+    lines += simple_table(["Crossing", "Process", "Supply (V)", "Temperature (C)", "Passives"],
+                          [[name, corners[name]["process"], f"{corners[name]['vdd']:g}", f"{corners[name]['temp']:g}",
+                            passives(corners[name])] for name in crossings])
+    lines += simple_table(["Bench", "Block"], [[f"``{bench}``", BLOCKS[bench]] for bench in benches])
     lines += ["The other benches (noise, compression, receive, PRBS eye, stability, power, power-up and the",
               "2.5 pF AC run) and the mismatch samples were not run at the crossings.", ""]
 
@@ -149,11 +151,11 @@ def document(crossings, benches, corners, results, failed_runs, commit, command)
                 cells.append(row["Worst"])
             else:
                 value = row["Worst"] or "no value"
-                cells.append(f"**{value}** ({row['Status']})")
+                cells.append(f"**{value}** ({row['Status'].removesuffix(' on the schematic')})")
                 misses.append(f"``{name}`` at {crossing}: {value} {row['Unit']} against {limits[name]} "
                               f"({row['Status']})")
         table.append(cells)
-    lines += list_table(["Row", "Limit"] + crossings, table, [22, 14] + [12] * len(crossings))
+    lines += simple_table(["Row", "Limit"] + crossings, table)
 
     # MISSES AND FAILURES
     lines += ["Misses and failures", "-------------------", ""]
@@ -188,7 +190,7 @@ def document(crossings, benches, corners, results, failed_runs, commit, command)
                 value = results[crossing][1][bench][0].get(figure) if crossing in results else None
                 cells.append(value if value is not None else "none")
             table.append(cells)
-        lines += list_table(["Figure"] + crossings, table, [24] + [12] * len(crossings))
+        lines += simple_table(["Figure"] + crossings, table)
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -203,14 +205,26 @@ def current_commit():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the crossings document from the runs")
-    parser.add_argument("--config", type=Path, required=True)
     parser.add_argument("--runs", type=Path, required=True)
-    parser.add_argument("--crossings", nargs="+", required=True)
-    parser.add_argument("--benches", nargs="+", required=True)
-    parser.add_argument("--command", required=True)
-    parser.add_argument("--commit")
-    parser.add_argument("output", type=Path)
+    parser.add_argument("--start", action="store_true", help="only record the commit that the runs are made at")
+    parser.add_argument("--config", type=Path)
+    parser.add_argument("--crossings", nargs="+")
+    parser.add_argument("--benches", nargs="+")
+    parser.add_argument("--command")
+    parser.add_argument("output", type=Path, nargs="?")
     arguments = parser.parse_args(argv)
+    commit_file = arguments.runs / "commit"
+
+    # The commit is taken before the runs, since the tree may move while they run.
+    if arguments.start:
+        try:
+            commit_file.write_text(current_commit() + "\n")
+        except (OSError, subprocess.CalledProcessError) as error:
+            print(f"crossings: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if None in (arguments.config, arguments.crossings, arguments.benches, arguments.command, arguments.output):
+        parser.error("--config, --crossings, --benches, --command and the output file are needed")
 
     try:
         corners, names = load_configuration(arguments.config)
@@ -220,8 +234,12 @@ def main(argv=None):
         for bench in arguments.benches:
             if bench not in BLOCKS:
                 raise RunError(f"bench {bench} has no block named in {Path(__file__).name}")
-        commit = arguments.commit or current_commit()
-    except (RunError, OSError, KeyError, tomllib.TOMLDecodeError, subprocess.CalledProcessError) as error:
+        if not commit_file.is_file():
+            raise RunError(f"{commit_file}: no such file, the runs were not started by --start")
+        commit = commit_file.read_text().strip()
+        if not commit:
+            raise RunError(f"{commit_file}: empty")
+    except (RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
