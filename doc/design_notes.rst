@@ -121,6 +121,57 @@ loaded inv_1, and buf_8 cells drive the switch gates (45 to 83 ps over corners).
 **Pull-down length.** At L = 5 um the pull-down drew 7.4 uA at ff_cold, at L = 20 um only 0.74 uA at
 ss_hot. L = 10 um gives 1.45 to 3.75 uA.
 
+Corners and crossings
+---------------------
+
+The balance bench also runs nominally at every corner (``balance_corners``), beside the locked rows that
+draw 20 mismatch samples at tt. ``make crossings`` runs each block's shortest bench once at six corners
+that CI does not sign off, and writes the Crossings document. Its figures below are from the run at
+commit 95be0a0.
+
+**No corner outside sign-off.** signoff judges every row at every corner of a configuration and has no key
+for a corner that it should not sign off, and ``--at`` moves supply, temperature and parameters but not
+the passive libraries. The crossings are therefore corners of ``tools/crossings.toml``, which includes the
+project's configuration and lies outside ``signoff/``, since CI runs every configuration there. The
+passive crossings are run at both temperatures of their process corner.
+
+**Balance misses at ff_hot and at two crossings with no mismatch.** ``balance_corners`` gives 1.32 dB at
+ff_hot and 0.07 to 0.74 dB at the other corners. At the crossings it gives 1.71 dB at ff, 1.14 V, 85 C and
+1.02 dB at ss, 1.26 V, -40 C. The booster pair is in triode at ff_hot and at ff, 1.14 V, 85 C (-85 and -88 mV on the
+op bench), but the error does not follow its margin. At ss with bcs passives and 85 C the pair is 41 mV
+and its tail 124 mV into triode and the error is 0.73 dB, and at ss, 1.26 V, -40 C the pair is saturated by
+46 mV and the error is 1.02 dB with the gains from IN to MN1A's and MN1B's gates within 2% (2.40 and 2.36). So the pair's
+triode is not the whole cause. The rows stay pending until the reworked input stage is run again.
+
+**A peak search outside the sweep reads 0.** ngspice's ``meas ... max`` over a window that misses the run
+returns 0 with no error, so the sentinel in ``ac_sweep.inc`` never caught it. A trial with the window moved
+to 30 to 40 GHz (``ac`` at tt, not committed) printed a peaking of -64 dB, which only signoff's rule on
+negative figures stopped. The sweep now stops with no figure when the peak lies below the 100 MHz value,
+and a failed -3 dB search stops it too (same trial with the search window cut to 1 MHz).
+
+**The power bench could print 0 mW.** The supply voltage's measure started from 0, so a failed measure
+gave a power of 0. Both measures now start from -1 and stop the bench (trial with the window moved past
+the run, ``power`` at tt).
+
+**Power with light.** The servo sources the mean photocurrent from VDD through a 1 to 1 mirror, so each
+mA of mean draws 2 mA from the supply, or 0.60 mW per 0.25 mA at 1.2 V. The ``power`` bench at tt gives 7.06 mW idle,
+7.65 mW with 0.25 mA and 8.25 mW with 0.5 mA, 0.59 mW per step.
+
+**The F-side loop could reach unity unseen.** The stability bench prints only the peak of the loop closed
+on F, which has no row, so a peak above unity went to stderr and the bench still passed. The bench now
+exits non-zero with no figure when that loop reaches unity. A tank loop peaking at 1.82 at 100 MHz is the
+test case.
+
+**Limits of the block rows.** The gain stage's row asks for 4 dB. The input stage gives 59.6 dBOhm at
+setting 3 and tt (64.2 dBOhm at the outputs, less the gain stage's 6.1 dB, plus the buffers' 1.5 dB
+loss), so 4 dB less the buffers' 1.6 dB leaves 2 dB over 60 dBOhm. For the bandwidth rows, three poles combine as
+1/f^2 = 1/f1^2 + 1/f2^2 + 1/f3^2, so a 1 GHz input stage followed by two 2.5 GHz poles keeps 0.87 GHz. The
+``gain_block`` bench gives 3.2 to 4.5 GHz for each over the corners and crossings.
+
+**The gain stage's PMOS sources reach triode at ff.** ``gain_block`` gives a margin of -1.4 mV at ff_hot
+and -0.6 mV at ff, 1.14 V, 85 C, 2.7 mV at ss with bcs passives and 85 C, and 41 to 97 mV elsewhere,
+against the 40 to 60 mV noted for them above. No row judges it yet.
+
 ngspice
 -------
 
