@@ -44,22 +44,18 @@ class Condition:
 
 # LOOPS AND CONDITIONS
 
-# The regulation loop is broken at the pair's gate on IN, where the booster senses the input. A break
-# at D2A catches the negative loop through MN1A and the positive one through MF together, which nearly
-# cancel and give no crossing. The pair's other gate, on the antiphase source F, closes a loop that stays
-# far below unity, so only its peak is printed, to show that it cannot ring.
+# The regulation loop is broken at the pair's gate on IN, where the booster senses the input. The pair's
+# other gate sits on a filtered reference, so the stage has no second fast loop.
 # The CMFB loop is broken at the gates of the PMOS sources that it drives.
 LOOPS = {
     "regulation_in": Loop("regulation", "tia_input", "xrx.xtia", "IN", 1e4, 2e10, "mhz", False),
-    "regulation_source": Loop("", "tia_input", "xrx.xtia", "F", 1e4, 2e10, "mhz", False),
     "dc_loop": Loop("dc_loop", "dc_servo", "xrx.xservo", "SG", 1.0, 1e9, "khz", True),
     "cmfb": Loop("cmfb", "gain_stage", "xrx.xgain", "PGATE", 1e3, 2e10, "mhz", True),
 }
 UNITS = {"hz": (1.0, "Hz"), "khz": (1e3, "kHz"), "mhz": (1e6, "MHz")}
 
 CONDITIONS = (
-    [Condition(loop, setting, 0.0, f"g{setting}") for loop in ("regulation_in", "regulation_source")
-     for setting in range(4)]
+    [Condition("regulation_in", setting, 0.0, f"g{setting}") for setting in range(4)]
     + [Condition("dc_loop", setting, current, f"g{setting}_{light}")
        for setting in range(4) for light, current in (("dark", 0.0), ("mean", MEAN_PHOTOCURRENT))]
     + [Condition("cmfb", 3, 0.0, "g3")]
@@ -200,14 +196,8 @@ def run_bench(header, netlist, directory, root):
 
 
 def measure(loop, voltage_run, current_run):
-    """Smallest margin and its crossing frequency in the loop's unit, or for a loop with no figure of
-    its own, the peak of |T| in dB and its frequency, which must stay below unity."""
+    """Smallest margin and its crossing frequency in the loop's unit."""
     frequency, ratio = loop_ratio(voltage_run, current_run)
-    if not loop.figure:
-        peak = int(np.argmax(abs(ratio)))
-        if abs(ratio[peak]) >= 1:
-            raise MeasurementError(f"|T| reaches {abs(ratio[peak]):.3g} at {frequency[peak]:g} Hz")
-        return 20 * np.log10(abs(ratio[peak])), frequency[peak] / UNITS[loop.unit][0]
     if abs(ratio[-1]) >= 1:
         raise MeasurementError(f"|T| is still {abs(ratio[-1]):.3g} at {loop.stop:g} Hz, the end of the sweep")
     if loop.holds_dc and abs(ratio[0]) <= 1:
@@ -219,19 +209,15 @@ def measure(loop, voltage_run, current_run):
 def report(figures, failed):
     """Figure lines of every loop figure whose conditions all gave a margin."""
     lines = []
-    for name in dict.fromkeys(loop.figure for loop in LOOPS.values() if loop.figure):
+    for name in dict.fromkeys(loop.figure for loop in LOOPS.values()):
         conditions = [condition for condition in CONDITIONS if LOOPS[condition.loop].figure == name]
         if any(condition in failed for condition in conditions):
             continue
         lines.append(format_figure(f"{name}_pm_deg", min(figures[condition][0] for condition in conditions)))
     for condition, (value, where) in figures.items():
         unit = LOOPS[condition.loop].unit
-        if LOOPS[condition.loop].figure:
-            lines.append(format_figure(f"{condition.loop}_pm_{condition.tag}_deg", value))
-            lines.append(format_figure(f"{condition.loop}_crossing_{condition.tag}_{unit}", where))
-        else:
-            lines.append(format_figure(f"{condition.loop}_peak_{condition.tag}_db", value))
-            lines.append(format_figure(f"{condition.loop}_peak_{condition.tag}_{unit}", where))
+        lines.append(format_figure(f"{condition.loop}_pm_{condition.tag}_deg", value))
+        lines.append(format_figure(f"{condition.loop}_crossing_{condition.tag}_{unit}", where))
     return lines
 
 
@@ -239,11 +225,8 @@ def conclude(figures, failed):
     """Figure lines to print and the exit status of the bench.
 
     A loop with a condition that gave no margin prints no figure of its own, so its row fails as not
-    measured, while the other loops are still judged. A loop with no row of its own has nothing that
-    could fail in that way, so a condition of it that fails stops the whole bench with no figure.
+    measured, while the other loops are still judged.
     """
-    if any(not LOOPS[condition.loop].figure for condition in failed):
-        return [], 1
     return report(figures, failed), 0
 
 

@@ -48,59 +48,21 @@ def test_two_pole_amplifier_in_ngspice(tmp_path):
     assert where == pytest.approx(crossing, rel=0.01)
 
 
-def loop_runs(tmp_path, case, loop):
-    """Voltage and current runs of a case netlist broken at its feedback resistor, over the loop's sweep."""
-    loop_break = break_loop((CASES / case).read_text(), "amp", "OUT", pins=[("RF", 1)])
-    runs = []
-    for injection in ("voltage", "current"):
-        netlist = tmp_path / f"{injection}.spice"
-        netlist.write_text(getattr(loop_break, injection))
-        text = deck_text(f"{case}, {injection} injection", [netlist], [], [], loop.start, loop.stop,
-                         probe_vectors("xamp", loop_break), f"{injection}.txt")
-        runs.append(simulate(tmp_path, injection, text, loop.start, loop.stop))
-    return runs
-
-
-def test_source_side_loop_at_unity_fails_the_bench(tmp_path, monkeypatch, capsys):
-    loop = LOOPS["regulation_source"]
-    runs = loop_runs(tmp_path, "peaking.spice", loop)
-    frequency, ratio = loop_ratio(*runs)
-    peak = int(np.argmax(abs(ratio)))
-    assert abs(ratio[peak]) == pytest.approx(2e-3 * (2e3 * 20e3 / 22e3) * 0.5, rel=0.02)
-    assert frequency[peak] == pytest.approx(1e8, rel=0.05)
-    with pytest.raises(MeasurementError, match="reaches"):
-        measure(loop, *runs)
-
-    source_side = next(condition for condition in CONDITIONS
-                       if condition.loop == "regulation_source" and condition.tag == "g3")
-    figures = {condition: (60.0, 1.0) for condition in CONDITIONS if condition != source_side}
-    failed = {source_side: "regulation_source g3: |T| reaches 1.82"}
-    assert conclude(figures, failed) == ([], 1)
-
-    header = tmp_path / "header.spice"
-    monkeypatch.setattr(stability, "environment", lambda: (header, header, tmp_path))
-    monkeypatch.setattr(stability, "run_bench", lambda *arguments: (figures, failed))
-    assert stability.main() == 1
-    output = capsys.readouterr()
-    assert output.out == ""
-    assert "reaches 1.82" in output.err
-
-
 def test_sound_loops_pass_the_bench(monkeypatch, capsys, tmp_path):
     rising = {condition: (60.0 + index, 1.0) for index, condition in enumerate(CONDITIONS)}
     falling = {condition: (90.0 - index, 1.0) for index, condition in enumerate(CONDITIONS)}
     lines, status = conclude(rising, {})
     assert status == 0
-    assert {"regulation_pm_deg = 60", "dc_loop_pm_deg = 68", "cmfb_pm_deg = 76"} <= set(lines)
+    assert {"regulation_pm_deg = 60", "dc_loop_pm_deg = 64", "cmfb_pm_deg = 72"} <= set(lines)
     lines, status = conclude(falling, {})
     assert status == 0
-    assert {"regulation_pm_deg = 87", "dc_loop_pm_deg = 75", "cmfb_pm_deg = 74"} <= set(lines)
+    assert {"regulation_pm_deg = 87", "dc_loop_pm_deg = 79", "cmfb_pm_deg = 78"} <= set(lines)
 
     header = tmp_path / "header.spice"
     monkeypatch.setattr(stability, "environment", lambda: (header, header, tmp_path))
     monkeypatch.setattr(stability, "run_bench", lambda *arguments: (rising, {}))
     assert stability.main() == 0
-    assert "dc_loop_pm_deg = 68" in capsys.readouterr().out.splitlines()
+    assert "dc_loop_pm_deg = 64" in capsys.readouterr().out.splitlines()
 
 
 def test_failed_ngspice_run_raises(tmp_path):
@@ -114,12 +76,10 @@ def test_failed_ngspice_run_raises(tmp_path):
 def test_conditions_cover_the_rows():
     tags = {name: sorted(condition.tag for condition in CONDITIONS if condition.loop == name) for name in LOOPS}
     assert tags["regulation_in"] == ["g0", "g1", "g2", "g3"]
-    assert tags["regulation_source"] == ["g0", "g1", "g2", "g3"]
-    assert {loop.figure for loop in LOOPS.values()} == {"regulation", "dc_loop", "cmfb", ""}
+    assert {loop.figure for loop in LOOPS.values()} == {"regulation", "dc_loop", "cmfb"}
     assert tags["dc_loop"] == [f"g{setting}_{light}" for setting in range(4) for light in ("dark", "mean")]
     assert tags["cmfb"] == ["g3"]
     assert (LOOPS["regulation_in"].start, LOOPS["regulation_in"].stop) == (1e4, 2e10)
-    assert (LOOPS["regulation_source"].start, LOOPS["regulation_source"].stop) == (1e4, 2e10)
     assert (LOOPS["dc_loop"].start, LOOPS["dc_loop"].stop) == (1.0, 1e9)
     assert (LOOPS["cmfb"].start, LOOPS["cmfb"].stop) == (1e3, 2e10)
 
@@ -154,17 +114,6 @@ def test_sweep_that_misses_the_servo_crossing_fails():
     voltage, current = synthetic_runs(0.5 / (1 + 1j * frequency / 1e3))
     with pytest.raises(MeasurementError, match="start of the sweep"):
         measure(LOOPS["dc_loop"], (frequency, voltage), (frequency, current))
-
-
-def test_peak_loop_reads_its_peak_and_fails_at_unity():
-    frequency = np.logspace(4, 10, 301)
-    voltage, current = synthetic_runs(0.2 / (1 + 1j * frequency / 1e8))
-    peak, where = measure(LOOPS["regulation_source"], (frequency, voltage), (frequency, current))
-    assert peak == pytest.approx(20 * np.log10(0.2), abs=0.01)
-    assert where == pytest.approx(1e-2, rel=1e-6)
-    voltage, current = synthetic_runs(0.2 / (1 + 1j * frequency / 1e8) + 1.5j * frequency / 1e10)
-    with pytest.raises(MeasurementError, match="reaches"):
-        measure(LOOPS["regulation_source"], (frequency, voltage), (frequency, current))
 
 
 def test_failed_condition_drops_only_its_own_figure():
