@@ -34,12 +34,22 @@ let margin_mn1b_mv = (abs(@n.xrx.xtia.xmn1b.nsg13_lv_nmos[vds]) - abs(@n.xrx.xti
 echo "margin_mn1b_mv = $&margin_mn1b_mv"
 let margin_mf_mv = (abs(@n.xrx.xtia.xmf.nsg13_lv_nmos[vds]) - abs(@n.xrx.xtia.xmf.nsg13_lv_nmos[vdss]))*1e3
 echo "margin_mf_mv = $&margin_mf_mv"
+
+* BOOSTER MARGINS
 let margin_mp2a_mv = (abs(@n.xrx.xtia.xmp2a.nsg13_lv_pmos[vds]) - abs(@n.xrx.xtia.xmp2a.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_mp2a_mv = $&margin_mp2a_mv"
 let margin_mp2b_mv = (abs(@n.xrx.xtia.xmp2b.nsg13_lv_pmos[vds]) - abs(@n.xrx.xtia.xmp2b.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_mp2b_mv = $&margin_mp2b_mv"
 let margin_tail_mv = (abs(@n.xrx.xtia.xmpt.nsg13_lv_pmos[vds]) - abs(@n.xrx.xtia.xmpt.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_tail_mv = $&margin_tail_mv"
+let margin_mla_mv = (abs(@n.xrx.xtia.xmla.nsg13_lv_nmos[vds]) - abs(@n.xrx.xtia.xmla.nsg13_lv_nmos[vdss]))*1e3
+echo "margin_mla_mv = $&margin_mla_mv"
+let margin_mlb_mv = (abs(@n.xrx.xtia.xmlb.nsg13_lv_nmos[vds]) - abs(@n.xrx.xtia.xmlb.nsg13_lv_nmos[vdss]))*1e3
+echo "margin_mlb_mv = $&margin_mlb_mv"
+let margin_shift_mv = (abs(@n.xrx.xtia.xmfa.nsg13_lv_pmos[vds]) - abs(@n.xrx.xtia.xmfa.nsg13_lv_pmos[vdss]))*1e3
+echo "margin_shift_mv = $&margin_shift_mv"
+let margin_shift_source_mv = (abs(@n.xrx.xtia.xmpfs.nsg13_lv_pmos[vds]) - abs(@n.xrx.xtia.xmpfs.nsg13_lv_pmos[vdss]))*1e3
+echo "margin_shift_source_mv = $&margin_shift_source_mv"
 let margin_servo_mv = (abs(@n.xrx.xservo.xmps.nsg13_lv_pmos[vds]) - abs(@n.xrx.xservo.xmps.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_servo_mv = $&margin_servo_mv"
 let margin_follower_mv = (abs(@n.xrx.xbufp.xmf.nsg13_lv_nmos[vds]) - abs(@n.xrx.xbufp.xmf.nsg13_lv_nmos[vdss]))*1e3
@@ -47,16 +57,17 @@ echo "margin_follower_mv = $&margin_follower_mv"
 let margin_sink_mv = (abs(@n.xrx.xbufp.xms.nsg13_lv_nmos[vds]) - abs(@n.xrx.xbufp.xms.nsg13_lv_nmos[vdss]))*1e3
 echo "margin_sink_mv = $&margin_sink_mv"
 
-let pair_margin_mv = min(min(margin_mp2a_mv, margin_mp2b_mv), margin_tail_mv)
+let pair_margin_mv = min(min(min(min(min(min(margin_mp2a_mv, margin_mp2b_mv), margin_tail_mv), margin_mla_mv), margin_mlb_mv), margin_shift_mv), margin_shift_source_mv)
 echo "pair_margin_mv = $&pair_margin_mv"
 
 * INPUT STAGE SIGNALS
 * Signal on each input device's gate and source at 100 MHz, over the signal on IN.
 ac lin 1 100e6 100e6
-let mn1a_gate = mag(v(xrx.xtia.ga))/mag(v(in))
+* The booster's gain is that from IN to MN1A's gate, since its other input sits on a filtered reference.
+let booster_gain = mag(v(xrx.xtia.ga))/mag(v(in))
 let mn1b_gate = mag(v(xrx.xtia.gb))/mag(v(in))
 let mn1b_source = mag(v(xrx.xtia.f))/mag(v(in))
-echo "mn1a_gate_over_in = $&mn1a_gate"
+echo "booster_gain = $&booster_gain"
 echo "mn1b_gate_over_in = $&mn1b_gate"
 echo "mn1b_source_over_in = $&mn1b_source"
 .endc

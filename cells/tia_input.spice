@@ -28,9 +28,15 @@ XCRF VDD VREF VDD VDD sg13_lv_pmos w=200u l=1u ng=40
 XMLB D2B D2B VSS VSS sg13_lv_nmos w=48u l=0.6u ng=8
 XMLA D2A D2B VSS VSS sg13_lv_nmos w=48u l=0.6u ng=8
 
+* SETTING 0 BOOSTER GAIN
+* With four times the input devices' current the regulation loop crosses higher at setting 0, so
+* the booster's gain is halved there to keep its phase margin.
+XRA0 D2A A0 VSS rppd w=1u l=7.7u b=0                       ; 2 kOhm, near the booster's output resistance
+XSA0 A0 SW3 D2B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+
 * LEVEL SHIFT
 XMPFS GA TG VDD VDD sg13_lv_pmos w=80u l=0.2u ng=16   ; 0.2 mA
-XMFA VSS D2A GA GA sg13_lv_pmos w=40u l=0.13u ng=8
+XMFA VSS D2A GA GA sg13_lv_pmos w=64u l=0.13u ng=16
 
 * ANTIPHASE DEVICE
 XMN1B S2DN GB F VSS sg13_lv_nmos w=54u l=0.13u ng=8
