@@ -6,12 +6,9 @@ bias start-up from a supply ramp of 10 ns and of 100 us
 Vsup vsrc 0 pwl(0 0 {tramp} {vdd})
 Rsup vsrc vdd 1
 
-Xbias vdd 0 ibn_tia1 ibn_tia2 ibn_tia3 ibp_tia1 ibp_tia2 ibn_gain1 ibn_gain2 ibn_bufp ibn_bufn bias
+Xbias vdd 0 ibp_tia1 ibp_tia2 ibn_gain1 ibn_gain2 ibn_bufp ibn_bufn bias
 
 * SENSE SOURCES
-Vtia1 ibn_tia1 load_tia1 0
-Vtia2 ibn_tia2 load_tia2 0
-Vtia3 ibn_tia3 load_tia3 0
 Vgain1 ibn_gain1 load_gain1 0
 Vgain2 ibn_gain2 load_gain2 0
 Vbufp ibn_bufp load_bufp 0
@@ -20,9 +17,6 @@ Vptia1 load_ptia1 ibp_tia1 0
 Vptia2 load_ptia2 ibp_tia2 0
 
 * RECEIVER DIODES
-XLtia1 load_tia1 load_tia1 0 0 sg13_lv_nmos w=2u l=1u
-XLtia2 load_tia2 load_tia2 0 0 sg13_lv_nmos w=2u l=1u
-XLtia3 load_tia3 load_tia3 0 0 sg13_lv_nmos w=2u l=1u
 XLgain1 load_gain1 load_gain1 0 0 sg13_lv_nmos w=2u l=1u
 XLgain2 load_gain2 load_gain2 0 0 sg13_lv_nmos w=2u l=1u
 XLbufp load_bufp load_bufp 0 0 sg13_lv_nmos w=2u l=1u
@@ -34,7 +28,7 @@ XLptia2 load_ptia2 load_ptia2 vdd vdd sg13_lv_pmos w=4u l=1u
 
 .control
 set num_threads=1
-save vsup#branch vtia1#branch vtia2#branch vtia3#branch vgain1#branch vgain2#branch vbufp#branch vbufn#branch vptia1#branch vptia2#branch
+save vsup#branch vgain1#branch vgain2#branch vbufp#branch vbufn#branch vptia1#branch vptia2#branch
 
 * Checks count passes, not failures, because a condition that ngspice
 * cannot evaluate takes the else branch. Each ramp must run to its stop
@@ -66,7 +60,7 @@ foreach ramp 100u 10n
   else
     echo "the $ramp ramp run stopped early"
   end
-  foreach branch vtia1#branch vtia2#branch vtia3#branch vgain1#branch vgain2#branch vbufp#branch vbufn#branch vptia1#branch vptia2#branch
+  foreach branch vgain1#branch vgain2#branch vbufp#branch vbufn#branch vptia1#branch vptia2#branch
     let current = abs($branch)
     let final = current[points-1]
     if final gt 1u
@@ -97,7 +91,7 @@ end
 
 * FINAL STATE
 let passcount = $passes
-foreach branch vtia1#branch vtia2#branch vtia3#branch vgain1#branch vgain2#branch vbufp#branch vbufn#branch vptia1#branch vptia2#branch
+foreach branch vgain1#branch vgain2#branch vbufp#branch vbufn#branch vptia1#branch vptia2#branch
   let fast_current = abs({$fast_plot}.$branch)
   let slow_current = abs({$slow_plot}.$branch)
   let fast_final = fast_current[length(fast_current)-1]
@@ -110,11 +104,8 @@ foreach branch vtia1#branch vtia2#branch vtia3#branch vgain1#branch vgain2#branc
 end
 
 * FIGURES
-if passcount eq 47
+if passcount eq 32
   let points = length(time)
-  let ibn_tia1_ua = abs(vtia1#branch[points-1])*1e6
-  let ibn_tia2_ua = abs(vtia2#branch[points-1])*1e6
-  let ibn_tia3_ua = abs(vtia3#branch[points-1])*1e6
   let ibp_tia1_ua = abs(vptia1#branch[points-1])*1e6
   let ibp_tia2_ua = abs(vptia2#branch[points-1])*1e6
   let ibn_gain1_ua = abs(vgain1#branch[points-1])*1e6
@@ -126,9 +117,6 @@ if passcount eq 47
   echo "settle_us = $&settle_us"
   echo "settle_fast_us = $settle_fast_us"
   echo "settle_slow_us = $settle_slow_us"
-  echo "ibn_tia1_ua = $&ibn_tia1_ua"
-  echo "ibn_tia2_ua = $&ibn_tia2_ua"
-  echo "ibn_tia3_ua = $&ibn_tia3_ua"
   echo "ibp_tia1_ua = $&ibp_tia1_ua"
   echo "ibp_tia2_ua = $&ibp_tia2_ua"
   echo "ibn_gain1_ua = $&ibn_gain1_ua"
@@ -144,7 +132,7 @@ if passcount eq 47
   echo "startup_detector_ua = $&startup_detector_ua"
   quit 0
 end
-echo "start-up check failed with $&passcount of 47 checks passed"
+echo "start-up check failed with $&passcount of 32 checks passed"
 quit 1
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IBN_TIA1 IBN_TIA2 IBN_TIA3 IBP_TIA1 IBP_TIA2 IBN_GAIN1 IBN_GAIN2 IBN_BUFP IBN_BUFN
+.subckt bias VDD VSS IBP_TIA1 IBP_TIA2 IBN_GAIN1 IBN_GAIN2 IBN_BUFP IBN_BUFN
 
 * BETA MULTIPLIER
 XMN1 vbn vbn VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ; 2 uA/um at tt, moderate inversion, L=2u keeps drain feedback low
@@ -19,10 +19,7 @@ XRB rbx VSS VSS rppd w=0.5u l=100u b=0 ; about 52 kOhm, holds the sink drains ne
 * as the saturation voltage of the weakly inverted sinks does.
 
 * SOURCED OUTPUTS
-XMO1 IBN_TIA1 vbp VDD VDD sg13_lv_pmos w=30u l=4u ng=15 ; 5 units, L=4u for output resistance
-XMO2 IBN_TIA2 vbp VDD VDD sg13_lv_pmos w=30u l=4u ng=15 ; 5 units
-XMO3 IBN_TIA3 vbp VDD VDD sg13_lv_pmos w=30u l=4u ng=15 ; 5 units
-XMO4 IBN_GAIN1 vbp VDD VDD sg13_lv_pmos w=30u l=4u ng=15 ; 5 units
+XMO4 IBN_GAIN1 vbp VDD VDD sg13_lv_pmos w=30u l=4u ng=15 ; 5 units, L=4u for output resistance
 XMO5 IBN_GAIN2 vbp VDD VDD sg13_lv_pmos w=30u l=4u ng=15 ; 5 units
 XMO6 IBN_BUFP vbp VDD VDD sg13_lv_pmos w=30u l=4u ng=15 ; 5 units
 XMO7 IBN_BUFN vbp VDD VDD sg13_lv_pmos w=30u l=4u ng=15 ; 5 units
@@ -49,10 +46,7 @@ Crbx rbx VSS 3f
 Csink1 sink1 VSS 2f
 Csink2 sink2 VSS 2f
 Cdetect detect VSS 2f
-Ctia1 IBN_TIA1 VSS 20f ; output routes of a few hundred um
-Ctia2 IBN_TIA2 VSS 20f
-Ctia3 IBN_TIA3 VSS 20f
-Cgain1 IBN_GAIN1 VSS 20f
+Cgain1 IBN_GAIN1 VSS 20f ; output routes of a few hundred um
 Cgain2 IBN_GAIN2 VSS 20f
 Cbufp IBN_BUFP VSS 20f
 Cbufn IBN_BUFN VSS 20f

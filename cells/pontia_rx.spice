@@ -1,5 +1,5 @@
 .subckt pontia_rx VDD VSS IN OUTP OUTN GAIN1 GAIN0
-xbias VDD VSS IBN_TIA1 IBN_TIA2 IBN_TIA3 IBP_TIA1 IBP_TIA2 IBN_GAIN1 IBN_GAIN2 IBN_BUFP IBN_BUFN bias
+xbias VDD VSS IBP_TIA1 IBP_TIA2 IBN_GAIN1 IBN_GAIN2 IBN_BUFP IBN_BUFN bias
 xdec VDD VSS GAIN1 GAIN0 SW1 SW1B SW2 SW2B SW3 SW3B gain_decoder
 xtia VDD VSS IN S2DP S2DN SW1B SW2B SW3B SW3 IBP_TIA1 tia_input
 xservo VDD VSS IN OUTP OUTN SW3 SW3B IBP_TIA2 dc_servo

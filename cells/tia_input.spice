@@ -69,6 +69,23 @@ XRG3P S2DP G3P VSS rppd w=2u l=0.75u b=0
 XSW3 G3P SW3B G3N VDD sg13_lv_pmos w=20u l=0.13u ng=4
 XRG3N G3N S2DN VSS rppd w=2u l=0.75u b=0
 
+* PEAKING CONTROL
+* A cross-coupled pair whose sources are held by capacitors gives a negative capacitance across the
+* outputs, which moves the output pole out. The gain code switches the capacitors in at settings 2
+* and 3 only, where the loads are high and the pole is lowest.
+XMXP S2DP S2DN XP VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; 40 uA, zero near gm/C at 2.5 GHz
+XMXN S2DN S2DP XN VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XRXP XP VSS VSS rppd w=0.5u l=28.8u b=0                  ; 15 kOhm
+XRXN XN VSS VSS rppd w=0.5u l=28.8u b=0
+XSXP1 XP SW1B CP1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XCXP1 VDD CP1 VDD VDD sg13_lv_pmos w=2u l=0.8u ng=1      ; 25 fF at setting 3
+XSXN1 XN SW1B CN1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XCXN1 VDD CN1 VDD VDD sg13_lv_pmos w=2u l=0.8u ng=1
+XSXP2 XP SW2B CP2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XCXP2 VDD CP2 VDD VDD sg13_lv_pmos w=2u l=0.8u ng=1      ; 25 fF at settings 2 and 3
+XSXN2 XN SW2B CN2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XCXN2 VDD CN2 VDD VDD sg13_lv_pmos w=2u l=0.8u ng=1
+
 * WIRE LOADS
 C_IN IN VSS 15f
 C_D2A D2A VSS 8f
