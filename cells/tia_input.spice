@@ -43,11 +43,4 @@ XSW3 G3P SW3B G3N VDD sg13_lv_pmos w=40u l=0.13u ng=8
 XRG3N G3N S2DN VSS rppd w=4u l=0.75u b=0
 
 * WIRE LOADS
-C_IN IN VSS 15f
-C_D2A D2A VSS 8f
-C_D2B D2B VSS 8f
-C_F F VSS 8f
-C_T T VSS 6f
-C_S2DP S2DP VSS 10f
-C_S2DN S2DN VSS 10f
 .ends
