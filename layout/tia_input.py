@@ -85,6 +85,9 @@ TRUNKS = {
     "SW1B": -30.0, "SW2B": -33.0, "SW3B": -36.0,
     "TG": 30.0, "IBP_TIA1": 33.0,
 }
+# Matched nets: each row gives them tracks of equal, mirrored length, on the outside of its stacks.
+MATCHED = [("D2A", "D2B"), ("RPA", "RPB"), ("IN", "F"), ("S2DP", "S2DN"),
+           ("G1P", "G1N"), ("G2P", "G2N"), ("G3P", "G3N")]
 PORTS = "VDD VSS IN S2DP S2DN SW1B SW2B SW3B IBP_TIA1".split()
 OUTPUT = "build/gds/tia_input.gds"
 
@@ -185,35 +188,72 @@ for name, kind, w, l, ng, units, nets in DEVICES:
 
 
 # ROWS
-# Each row is built at y = 0 and reports its band and the Metal2 tracks it asks for. A track is
-# (net, y0, y1); each row's tracks span the row and reach out to their trunk.
+# Each row is built at y = 0: its instances, shapes, Via1 landings and the Metal2 tracks they land on.
+# A track runs from its outermost landing to its net's trunk.
+class Row:
+    def __init__(self, kind, names):
+        self.kind = kind
+        self.names = names.split()
+        self.instances = []       # (cell, x, rotation)
+        self.shapes = []          # (layer, x0, y0, x1, y1)
+        self.vias = []            # (x0, y0, x1, y1, enclosure)
+        self.tracks = {}          # (net, y0, y1) -> [x0, x1] of its landings
+        self.well = False
+
+    def add(self, name, x0, y0, x1, y1):
+        self.shapes.append((name, x0, y0, x1, y1))
+
+    def land(self, net, band, x0, x1, enclosure=50):
+        y0, y1 = band
+        self.vias.append((x0, y0, x1, y1, enclosure))
+        reach = self.tracks.setdefault((net, y0, y1), [x0, x1])
+        reach[0], reach[1] = min(reach[0], x0), max(reach[1], x1)
+
+
 def tracks_below(top_edge, nets):
-    result = {}
+    bands = {}
     for net in nets:
         width = RAIL_TRACK if net in RAILS else TRACK
-        result[net] = (top_edge - width, top_edge)
+        bands[net] = (top_edge - width, top_edge)
         top_edge -= width + TRACK_SPACE
-    return result
+    return bands
 
 
 def tracks_above(bottom_edge, nets):
-    result = {}
+    bands = {}
     for net in nets:
         width = RAIL_TRACK if net in RAILS else TRACK
-        result[net] = (bottom_edge, bottom_edge + width)
+        bands[net] = (bottom_edge, bottom_edge + width)
         bottom_edge += width + TRACK_SPACE
-    return result
+    return bands
 
 
 def unique(items):
     return list(dict.fromkeys(items))
 
 
-def place_units(names, width_of):
-    """x of each unit's left edge, the row centred on x = 0."""
-    widths = [width_of(name) for name in names]
-    total = sum(widths) + UNIT_GAP * (len(names) - 1)
-    x = snap(-total / 2)
+def stack_order(nets):
+    """Nets of a stack of tracks, each matched pair moved to its two ends."""
+    nets = unique(nets)
+    for first, second in MATCHED:
+        if first in nets and second in nets:
+            nets = [first] + [net for net in nets if net not in (first, second)] + [second]
+    return nets
+
+
+def mirror_matched(row, bands):
+    """Give each matched pair in a stack the same tracks, mirrored about x = 0."""
+    for first, second in MATCHED:
+        if first in bands and second in bands:
+            keys = [(net, *bands[net]) for net in (first, second)]
+            half = max(abs(x) for key in keys for x in row.tracks[key])
+            for key in keys:
+                row.tracks[key] = [-half, half]
+
+
+def place_units(widths):
+    """Left edge of each unit, the row centred on x = 0."""
+    x = snap(-(sum(widths) + UNIT_GAP * (len(widths) - 1)) / 2)
     lefts = []
     for width in widths:
         lefts.append(x)
@@ -229,185 +269,148 @@ def take(name):
     return device
 
 
-class Row:
-    def __init__(self, kind, names):
-        self.kind = kind
-        self.names = names.split()
-        self.shapes = []          # (layer, box) in row coordinates
-        self.instances = []       # (cell, x, y, rotation)
-        self.tracks = {}          # net -> list of (y0, y1)
-        self.well = False
-
-    def add(self, name, x0, y0, x1, y1):
-        self.shapes.append((name, pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
-
-    def add_vias(self, name, x0, y0, x1, y1, enclosure=VIA_ENCLOSURE):
-        self.pending_vias.append((name, x0, y0, x1, y1, enclosure))
-
-    def track(self, net, y0, y1):
-        self.tracks.setdefault(net, []).append((y0, y1))
-
-
 def build_mos(row):
     units = [take(name) for name in row.names]
-    cells = [unit["cell"] for unit in units]
-    actives = [boxes(cell, "Activ")[0] for cell in cells]
-    lefts, row.extent = place_units(range(len(units)), lambda i: actives[i].width())
+    actives = [boxes(unit["cell"], "Activ")[0] for unit in units]
+    lefts, row.extent = place_units([active.width() for active in actives])
     row.well = units[0]["kind"] == "pmos"
     finger = min(active.height() for active in actives)
 
     # source and drain tracks over the active area
-    diffusion_nets = unique(net for unit in units for net in (unit["nets"][2], unit["nets"][0]))
-    height = (finger - 200 - TRACK_SPACE * (len(diffusion_nets) - 1)) // len(diffusion_nets) // GRID * GRID
+    diffusion_nets = stack_order(net for unit in units for net in (unit["nets"][2], unit["nets"][0]))
+    count = len(diffusion_nets)
+    height = (finger - 200 - TRACK_SPACE * (count - 1)) // count // GRID * GRID
     if height < VIA + 2 * VIA_ENCLOSURE:
-        fail(f"row {row.names}: {len(diffusion_nets)} tracks do not fit on {finger} nm fingers")
-    band = {}
-    for index, net in enumerate(diffusion_nets):
-        y0 = 100 + index * (height + TRACK_SPACE)
-        band[net] = (y0, y0 + height)
-        row.track(net, y0, y0 + height)
+        fail(f"row {' '.join(row.names)}: {count} tracks do not fit on {finger} nm fingers")
+    diffusion_band = {net: (100 + i * (height + TRACK_SPACE), 100 + i * (height + TRACK_SPACE) + height)
+                      for i, net in enumerate(diffusion_nets)}
 
     # gate tracks below the gate straps
-    gate_nets = unique(unit["nets"][1] for unit in units)
-    gate_band = tracks_below(-965, gate_nets)
-    for net, (y0, y1) in gate_band.items():
-        row.track(net, y0, y1)
+    gate_band = tracks_below(-965, stack_order(unit["nets"][1] for unit in units))
 
-    for unit, cell, active, left in zip(units, cells, actives, lefts):
+    for unit, active, left in zip(units, actives, lefts):
+        cell = unit["cell"]
         dx = left - active.left
-        row.instances.append((cell, dx, 0, 0))
+        row.instances.append((cell, dx, 0))
         drain, gate, source, _ = unit["nets"]
 
-        # stripes alternate source, drain, source
+        # stripes alternate source and drain
         stripes = [box for box in boxes(cell, "Metal1") if box.bottom >= active.bottom]
         for index, stripe in enumerate(stripes):
             net = source if index % 2 == 0 else drain
             centre = dx + stripe.center().x
-            y0, y1 = band[net]
+            y0, y1 = diffusion_band[net]
             row.add("Metal1", centre - PAD // 2, y0, centre + PAD // 2, y1)
-            row.add_vias("Via1", centre - PAD // 2, y0, centre + PAD // 2, y1, enclosure=50)
+            row.land(net, (y0, y1), centre - PAD // 2, centre + PAD // 2)
 
         # gate strap: poly under the fingers, contacts, Metal1 bar and one stub to the gate track
-        gates = [box for box in boxes(cell, "GatPoly")]
+        gates = boxes(cell, "GatPoly")
         x0, x1 = dx + gates[0].left, dx + gates[-1].right
+        middle = (x0 + x1) // 2
         if x1 - x0 < CONT + 140:
-            middle = (x0 + x1) // 2
             x0, x1 = middle - (CONT + 140) // 2, middle + (CONT + 140) // 2
         row.add("GatPoly", x0, -520, x1, -150)
-        count = (x1 - x0 - 140 - CONT) // (CONT + CONT_SPACE) + 1
-        first = (x0 + x1 - (count - 1) * (CONT + CONT_SPACE) - CONT) // 2
+        pitch = CONT + CONT_SPACE
+        count = (x1 - x0 - 140 - CONT) // pitch + 1
+        first = (x0 + x1 - (count - 1) * pitch - CONT) // 2
         for i in range(count):
-            cx = first + i * (CONT + CONT_SPACE)
-            row.add("Cont", cx, -415, cx + CONT, -255)
-        row.add("Metal1", first - 50, -465, first + (count - 1) * (CONT + CONT_SPACE) + CONT + 50, -205)
-        middle = (x0 + x1) // 2
+            row.add("Cont", first + i * pitch, -415, first + i * pitch + CONT, -255)
+        row.add("Metal1", first - 50, -465, first + (count - 1) * pitch + CONT + 50, -205)
         y0, y1 = gate_band[gate]
         row.add("Metal1", middle - 150, -465, middle + 150, y0)
-        row.add_vias("Via1", middle - 150, y0, middle + 150, y1, enclosure=50)
+        row.land(gate, (y0, y1), middle - 150, middle + 150)
+    mirror_matched(row, diffusion_band)
+    mirror_matched(row, gate_band)
 
-    top_edge = max(active.height() for active in actives) + 180 + 300
-    row.band = (min(y0 for y0, _ in gate_band.values()) - 300, snap(top_edge))
+    bottom = min(y0 for y0, _ in gate_band.values())
+    row.band = (bottom - 300, snap(max(active.height() for active in actives) + 480))
 
 
 def build_res(row, flat=False):
     units = [take(name) for name in row.names]
-    cells = [unit["cell"] for unit in units]
     # rppd bodies run along y; a flat row turns them by 90 degrees
     rotation = 1 if flat else 0
-    transform = pya.Trans(rotation, False, 0, 0)
+    turn = pya.Trans(rotation, False, 0, 0)
     spans = []
-    for cell in cells:
+    for unit in units:
         extent = pya.Box()
-        for box in boxes(cell, "GatPoly"):
-            extent += box.transformed(transform)
+        for box in boxes(unit["cell"], "GatPoly"):
+            extent += box.transformed(turn)
         spans.append(extent)
-    lefts, row.extent = place_units(range(len(units)), lambda i: spans[i].width())
-    low = min(span.bottom for span in spans)
-    high = max(span.top for span in spans)
+    lefts, row.extent = place_units([span.width() for span in spans])
 
-    bottom_nets = unique(unit["nets"][0] for unit in units)
-    top_nets = unique(unit["nets"][1] for unit in units)
+    # first pins to tracks below, second pins above (flat: both below)
+    first_nets = stack_order(unit["nets"][0] for unit in units)
+    second_nets = stack_order(unit["nets"][1] for unit in units)
     if flat:
-        bottom_nets = unique(bottom_nets + top_nets)
-        top_nets = []
-    bottom_band = tracks_below(low - 500, bottom_nets)
-    top_band = tracks_above(high + 500, top_nets)
-    for band in (bottom_band, top_band):
-        for net, (y0, y1) in band.items():
-            row.track(net, y0, y1)
+        first_nets, second_nets = stack_order(first_nets + second_nets), []
+    below = tracks_below(min(span.bottom for span in spans) - 500, first_nets)
+    above = tracks_above(max(span.top for span in spans) + 500, second_nets)
 
-    for unit, cell, span, left in zip(units, cells, spans, lefts):
+    for unit, span, left in zip(units, spans, lefts):
         dx = left - span.left
-        row.instances.append((cell, dx, 0, rotation))
-        bars = sorted((box.transformed(transform).moved(dx, 0) for box in boxes(cell, "Metal1")),
-                      key=lambda box: (box.bottom, box.left))
-        if flat:
-            bars.sort(key=lambda box: box.left)
-        for pin, bar in enumerate(bars[:2]):
+        row.instances.append((unit["cell"], dx, rotation))
+        bars = [box.transformed(turn).moved(dx, 0) for box in boxes(unit["cell"], "Metal1")]
+        bars.sort(key=lambda box: box.left if flat else box.bottom)
+        for pin, bar in enumerate(bars):
             net = unit["nets"][pin]
             if flat or pin == 0:
-                y0, y1 = bottom_band[net]
+                y0, y1 = below[net]
                 row.add("Metal1", bar.left, bar.bottom, bar.right, y0)
             else:
-                y0, y1 = top_band[net]
+                y0, y1 = above[net]
                 row.add("Metal1", bar.left, bar.top, bar.right, y1)
-            row.add_vias("Via1", bar.left, y0, bar.right, y1, enclosure=50)
+            row.land(net, (y0, y1), bar.left, bar.right)
+    mirror_matched(row, below)
+    mirror_matched(row, above)
 
-    all_tracks = list(bottom_band.values()) + list(top_band.values())
-    row.band = (min(y0 for y0, _ in all_tracks) - 300, max(y1 for _, y1 in all_tracks) + 300)
+    bands = list(below.values()) + list(above.values())
+    row.band = (min(y0 for y0, _ in bands) - 300, max(y1 for _, y1 in bands) + 300)
 
 
 def build_tap(row, width):
-    net = row.names[0]
     kind = "ntap1" if row.kind == "ntap" else "ptap1"
     cell = pcell(kind, {"w": um(width / 1000), "l": "1u"})
     left = snap(-width / 2)
-    row.instances.append((cell, left, 0, 0))
+    row.instances.append((cell, left, 0))
     metal = boxes(cell, "Metal1")[0].moved(left, 0)
-    row.track(net, metal.bottom, metal.top)
-    row.add_vias("Via1", metal.left, metal.bottom, metal.right, metal.top)
+    row.land(row.names[0], (metal.bottom, metal.top), metal.left, metal.right, enclosure=VIA_ENCLOSURE)
     row.extent = (left, left + width)
     row.band = (-500, 1500)
     row.well = row.kind == "ntap"
 
 
-rows = []
-for kind, names in ROWS:
-    row = Row(kind, names)
-    row.pending_vias = []
-    if kind == "mos":
+rows = [Row(kind, names) for kind, names in ROWS]
+for row in rows:
+    if row.kind == "mos":
         build_mos(row)
-    elif kind in ("res", "res_flat"):
-        build_res(row, flat=kind == "res_flat")
-    rows.append(row)
-
+    elif row.kind in ("res", "res_flat"):
+        build_res(row, flat=row.kind == "res_flat")
 for name, device in devices.items():
     if device["left"]:
         fail(f"{name}: {device['left']} units not placed")
 
 # taps span the widest row
 span = max(max(-row.extent[0], row.extent[1]) for row in rows if row.kind not in ("ptap", "ntap"))
-tap_width = snap(2 * span + 2000)
 for row in rows:
     if row.kind in ("ptap", "ntap"):
-        build_tap(row, tap_width)
+        build_tap(row, snap(2 * span + 2000))
 
 # STACK
-# Rows go up from y = 0 with ROW_GAP between bands; the shapes go into the top cell.
+# Rows go up from y = 0, ROW_GAP apart.
 y = 0
-net_tracks = {}
+tracks = []                       # (net, y0, y1, x0, x1) in the top cell
 for row in rows:
     offset = y - row.band[0]
     row.offset = offset
-    for cell, dx, dy, rotation in row.instances:
-        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, False, dx, dy + offset)))
-    for name, box in row.shapes:
-        rect(name, box.left, box.bottom + offset, box.right, box.top + offset)
-    for name, x0, y0, x1, y1, enclosure in row.pending_vias:
-        vias(name, x0, y0 + offset, x1, y1 + offset, enclosure)
-    for net, spans in row.tracks.items():
-        for y0, y1 in spans:
-            net_tracks.setdefault(net, []).append((row, y0 + offset, y1 + offset))
+    for cell, dx, rotation in row.instances:
+        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, False, dx, offset)))
+    for name, x0, y0, x1, y1 in row.shapes:
+        rect(name, x0, y0 + offset, x1, y1 + offset)
+    for x0, y0, x1, y1, enclosure in row.vias:
+        vias("Via1", x0, y0 + offset, x1, y1 + offset, enclosure)
+    for (net, y0, y1), (x0, x1) in row.tracks.items():
+        tracks.append((net, y0 + offset, y1 + offset, x0, x1))
     y = row.band[1] + offset + ROW_GAP
 
 # WELLS
@@ -418,46 +421,42 @@ for row in rows + [None]:
         group.append(row)
         continue
     if group:
-        left = min(r.extent[0] for r in group) - 600
-        right = max(r.extent[1] for r in group) + 600
+        left = min(member.extent[0] for member in group) - 600
+        right = max(member.extent[1] for member in group) + 600
         rect("NWell", left, group[0].band[0] + group[0].offset, right, group[-1].band[1] + group[-1].offset)
         group = []
 
 # TRACKS AND TRUNKS
-trunk_x = {}
+trunks = {}
 for net, positions in TRUNKS.items():
+    width = RAIL_TRUNK if net in RAILS else TRUNK
     positions = positions if isinstance(positions, tuple) else (positions,)
-    trunk_x[net] = [round(x * 1000) for x in positions]
-for net, spans in net_tracks.items():
-    if net not in trunk_x and len(spans) > 1:
-        fail(f"net {net} spans rows but has no trunk")
+    trunks[net] = [(round(x * 1000) - width // 2, round(x * 1000) + width // 2) for x in positions]
+for net in unique(track[0] for track in tracks):
+    if net not in trunks and sum(track[0] == net for track in tracks) > 1:
+        fail(f"net {net} has tracks in several rows but no trunk")
 
-for net, spans in net_tracks.items():
-    width = RAIL_TRUNK if net in RAILS else TRUNK
-    xs = trunk_x.get(net, [])
-    for row, y0, y1 in spans:
-        left = min([row.extent[0]] + [x - width // 2 for x in xs])
-        right = max([row.extent[1]] + [x + width // 2 for x in xs])
-        rect("Metal2", left, y0, right, y1)
-        for x in xs:
-            vias("Via2", x - width // 2, y0, x + width // 2, y1)
-    for x in xs:
-        low = min(y0 for _, y0, _ in spans)
-        high = max(y1 for _, _, y1 in spans)
-        if net in PORTS:
-            high = max(high, low + 3000)
-        rect("Metal3", x - width // 2, low, x + width // 2, high)
+for net, y0, y1, x0, x1 in tracks:
+    edges = [x for trunk in trunks.get(net, []) for x in trunk]
+    rect("Metal2", min([x0] + edges), y0, max([x1] + edges), y1)
+    for left, right in trunks.get(net, []):
+        vias("Via2", left, y0, right, y1)
 
-# PORTS
-# Labels on Metal3 pins at the top of each port's first trunk.
-for net in PORTS:
-    x = trunk_x[net][0]
-    high = max(y1 for _, _, y1 in net_tracks[net])
-    low = min(y0 for _, y0, _ in net_tracks[net])
+for net, spans in trunks.items():
+    low = min(y0 for name, y0, _, _, _ in tracks if name == net)
+    high = max(y1 for name, _, y1, _, _ in tracks if name == net)
     high = max(high, low + 3000)
-    width = RAIL_TRUNK if net in RAILS else TRUNK
-    rect("Metal3.pin", x - width // 2, high - 1000, x + width // 2, high)
-    top.shapes(layer["Metal3.pin"]).insert(pya.Text(net, pya.Trans(x, high - 500)))
+    for left, right in spans:
+        rect("Metal3", left, low, right, high)
+
+    # port label on Metal3 at the top of the first trunk
+    if net in PORTS:
+        left, right = spans[0]
+        rect("Metal3.pin", left, high - 1000, right, high)
+        top.shapes(layer["Metal3.pin"]).insert(pya.Text(net, pya.Trans((left + right) // 2, high - 500)))
+missing = [net for net in PORTS if net not in trunks]
+if missing:
+    fail(f"ports without a trunk: {' '.join(missing)}")
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
