@@ -2,10 +2,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pontia.toml
 BENCHES := ac ac_cpd2p5 noise compress power receive prbs balance stability startup powerup op
 
-.PHONY: test unit signoff typical decoder clean
+.PHONY: test unit signoff typical decoder layout clean
 
 # CI entry point
-test: unit signoff
+test: unit layout signoff
+	$(SIGNOFF) run signoff/tia_input.toml
 
 unit:
 	python3 -m pytest -q tests
@@ -25,6 +26,11 @@ typical:
 
 decoder:
 	$(SIGNOFF) sim $(CONFIG) decoder
+
+# The input stage's GDS from the kit's PCells, which KLayout finds through KLAYOUT_PATH
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia_input.py
 
 clean:
 	rm -rf build
