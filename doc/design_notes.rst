@@ -149,3 +149,89 @@ loads 86 and 73 nA and the gain stage 107 nA. The antiphase current is derived f
 so whatever moves IN is copied as signal. The booster's input noise divided by Zin (near 60 Ohm), MN1A's
 own noise and any current noise on IN all reach the output, and at 8 mW that floor lies well above
 250 nA.
+
+Layout
+------
+
+The input stage is drawn by ``layout/tia_input.py``, a KLayout script run in batch by ``make layout``.
+It places the kit's nmos, pmos, rppd, ptap1 and ntap1 PCells from a device table, in rows centred on one
+vertical axis. Metal1 stubs take each gate strap and resistor end to a Metal2 track of its row, sources
+and drains land on Metal2 tracks laid over the fingers, and Metal3 trunks join the tracks of one net
+across the rows. Each device is drawn as equal parallel units, which LVS merges back. Redrawing the
+reworked stage means editing the device table, the rows and the trunk positions.
+
+The cell is 108.9 um wide and 137.8 um tall (15,010 um2). ``signoff run signoff/tia_input.toml`` passes
+DRC, LVS, extraction (878 fF of wiring), the layout fault and the stage-alone row at tt, ss_cold and
+ff_hot. The stage alone gives 59.5 dBOhm at tt, 60.8 at ss_cold and 58.4 at ff_hot against the 56 dBOhm
+that the receiver's 60 dBOhm leaves for it.
+
+Floor plan, from the bottom up:
+
+====  ===========================================  ==================================================
+Row   Devices                                      Arrangement
+====  ===========================================  ==================================================
+1     gain segments RG1P to RG3N                   P halves left of the axis, N halves mirrored
+2     switches SW1 to SW3, in an NWell             each switch in two halves, mirrored
+3     output loads RLP, RLN                        dummy, P N N P, dummy
+4     MN1B, MF, MN1A                               dummy, B F A A F B, dummy
+5     pair loads MRA, MRB                          dummy, A B B A, dummy
+6     RIN, RA, RB, RF                              RIN, dummy, A B B A, dummy, RF
+7     regulation pair MP2A, MP2B                   dummy, ABBA ABBA, dummy
+8     tail MPT and its mirror MPD                  MPT in four units, MPD on the axis
+9     filter capacitor CTF                         four units
+10    filter resistor RTF                          one 96 um bar laid flat
+====  ===========================================  ==================================================
+
+Substrate ties run between the NMOS and resistor rows, and NWell ties below and above each PMOS group,
+so no P+ active lies more than 20 um from a tie (LU.a). VDD and VSS run on two 2 um trunks on each side.
+
+We matched as follows:
+
+- The regulation pair is common-centroid in units of ten fingers, with dummies at both ends.
+- MN1B and MF, which share F, are common-centroid around the two halves of MN1A. MN1A is less than half
+  as wide as MN1B, so the two halves of the core cannot be matched device for device.
+- The pair loads MRA/MRB and RA/RB are common-centroid with dummies, and so are the output loads.
+- Each matched pair of nets (D2A/D2B, RPA/RPB, IN/F, S2DP/S2DN, G1P/G1N to G3P/G3N) gets trunks
+  mirrored about the axis and, in every row, tracks of equal length, at the two ends of each stack of
+  tracks.
+
+Dummies have every terminal on their rail, and LVS drops them.
+
+**Shapes off the 5 nm grid.** The first DRC run found 1,296 Metal1, 1,600 Via1, 272 Via2, 46 Metal2, 18
+Metal3 and 8 pin shapes off the 5 nm drawing grid (rule 3.1), and nothing else. Centring vias and units
+by halving lengths in nm put edges on 1 nm steps. Every shape and unit is now snapped to 5 nm, and DRC
+has been clean since. LVS matched 26 devices and 9 ports at its first run.
+
+**A script error ended KLayout with status 0.** KLayout ends a batch run quietly, with status 0, on
+``SystemExit``, so a table error left no GDS and no message. The script now writes its errors to stderr
+and exits with status 1.
+
+**Unequal wiring on the common-centroid loads.** With each track running only as far as its landings,
+the outer device of an ABBA row had a track across the whole row and the inner one across the middle
+only. RPA carried 73 fF of wiring and RPB 58 fF (extraction of the first drawing). Matched nets now get
+mirrored tracks of equal length, and carry 67 and 72 fF. The rest of the difference comes from the
+neighbours of the outer units.
+
+**Wiring loads are several times the schematic's estimates.** The table gives the sum of the extracted
+capacitors on each net, coupling included:
+
+=====  ==================  =========
+Net    Schematic estimate  Extracted
+=====  ==================  =========
+IN     15 fF               50 fF
+D2A    8 fF                73 fF
+D2B    8 fF                69 fF
+F      8 fF                75 fF
+T      6 fF                133 fF
+S2DP   10 fF               31 fF
+S2DN   10 fF               41 fF
+=====  ==================  =========
+
+Most of it is coupling between source and drain stripes at the fingers' minimum pitch, which the MOS
+model does not hold: D2A to T is 31 fF in the regulation pair, and T to VDD 54 fF in the tail. The
+stage-alone bench with a -3 dB measure added, run by hand in ngspice at tt, gives 895 MHz on the
+extracted netlist against 1,042 MHz on the schematic with its wire loads, and the same 59.5 dBOhm at
+100 MHz. The receiver's benches have not been run on the extracted stage yet.
+
+Magic extracts each rppd body as a floating net of its own, which signoff ties off through 1e15 Ohm, so
+the coupling of wires over a resistor body does not reach its ends.

@@ -46,11 +46,12 @@ DEVICES = [
 # FLOOR PLAN
 # Rows from the bottom up, each centred on x = 0; a name takes one of its device's units.
 # Matching, all about the axis x = 0:
-# - regulation pair MP2A/MP2B: ABBA ABBA, with dummies at both ends and mirrored trunks
-# - cross-coupled core: MN1B and MF (both on F) common-centroid around the two halves of MN1A,
-#   whose size differs from MN1B's
+# - regulation pair MP2A/MP2B: ABBA ABBA, with dummies at both ends
+# - cross-coupled core: MN1B and MF, both on F, common-centroid around the two halves of MN1A,
+#   which is too small to match MN1B; dummies at both ends
 # - pair loads: MRA/MRB ABBA and RA/RB ABBA, each with dummies at the ends
-# - output loads RLP/RLN and the gain segments: halves mirrored about the axis, with dummies
+# - output loads RLP/RLN: PNNP with dummies at the ends
+# - gain segments and their switches: P halves left of the axis, N halves mirrored on the right
 ROWS = [
     ("ptap", "VSS"),
     ("res", "RG3P RG2P RG1P RG1N RG2N RG3N"),
