@@ -182,8 +182,8 @@ Row   Devices                                      Arrangement
 10    filter resistor RTF                          one 96 um bar laid flat
 ====  ===========================================  ==================================================
 
-Substrate ties run between the NMOS and resistor rows, and NWell ties below and above each PMOS group,
-so no P+ active lies more than 20 um from a tie (LU.a). VDD and VSS run on two 2 um trunks on each side.
+Substrate ties run between the NMOS and resistor rows and NWell ties beside the PMOS rows, so no P+
+active lies more than 20 um from a tie (LU.a). VDD and VSS each have a 2 um trunk on either side.
 
 We matched as follows:
 
@@ -208,7 +208,7 @@ and exits with status 1.
 
 **Unequal wiring on the common-centroid loads.** With each track running only as far as its landings,
 the outer device of an ABBA row had a track across the whole row and the inner one across the middle
-only. RPA carried 73 fF of wiring and RPB 58 fF (extraction of the first drawing). Matched nets now get
+only. RPA carried 73 fF of wiring and RPB 58 fF in the extraction of that version. Matched nets now get
 mirrored tracks of equal length, and carry 67 and 72 fF. The rest of the difference comes from the
 neighbours of the outer units.
 
@@ -228,8 +228,8 @@ S2DN   10 fF               41 fF
 =====  ==================  =========
 
 Most of it is coupling between source and drain stripes at the fingers' minimum pitch, which the MOS
-model does not hold: D2A to T is 31 fF in the regulation pair, and T to VDD 54 fF in the tail. The
-stage-alone bench with a -3 dB measure added, run by hand in ngspice at tt, gives 895 MHz on the
+model does not hold: D2A to T is 31 fF in the regulation pair, and T to VDD 54 fF in the tail. A copy
+of the stage-alone deck with a -3 dB measure added, run in ngspice at tt, gives 895 MHz on the
 extracted netlist against 1,042 MHz on the schematic with its wire loads, and the same 59.5 dBOhm at
 100 MHz. The receiver's benches have not been run on the extracted stage yet.
 
