@@ -93,7 +93,7 @@ PORTS = "VDD VSS IN S2DP S2DN SW1B SW2B SW3B IBP_TIA1".split()
 OUTPUT = "build/gds/tia_input.gds"
 
 # RULES
-# Dimensions in nm; the kit's rule names in the comments.
+# Dimensions in nm.
 GRID = 5
 UNIT_GAP = 1000
 ROW_GAP = 1000
@@ -181,11 +181,19 @@ for name, kind, w, l, ng, units, nets in DEVICES:
     if kind != "rppd" and ng % units:
         fail(f"{name}: {ng} fingers do not split into {units} units")
     unit_w = round(w / units, 6)
+
+    # the PCells draw broken devices without a word for these sizes
+    finger_nm = round(1000 * w / ng)
+    if kind != "rppd" and finger_nm < 300 and finger_nm % 10:
+        fail(f"{name}: a {finger_nm} nm finger must be a multiple of 10 nm")
+    if kind == "rppd" and unit_w < 0.5:
+        fail(f"{name}: {unit_w} um units are under the 0.5 um of rppd")
+
     if kind == "rppd":
         cell = pcell(kind, {"w": um(unit_w), "l": um(l), "b": "0"})
     else:
         cell = pcell(kind, {"w": um(unit_w), "l": um(l), "ng": str(ng // units)})
-    devices[name] = {"kind": kind, "cell": cell, "nets": nets.split(), "left": units}
+    devices[name] = {"kind": kind, "cell": cell, "nets": nets.split(), "unplaced": units}
 
 
 # ROWS
@@ -264,9 +272,9 @@ def place_units(widths):
 
 def take(name):
     device = devices[name]
-    if device["left"] == 0:
+    if device["unplaced"] == 0:
         fail(f"{name}: more units placed than the table gives")
-    device["left"] -= 1
+    device["unplaced"] -= 1
     return device
 
 
@@ -305,6 +313,8 @@ def build_mos(row):
             row.land(net, (y0, y1), centre - PAD // 2, centre + PAD // 2)
 
         # gate strap: poly under the fingers, contacts, Metal1 bar and one stub to the gate track
+        # The contacts sit 255 nm below the active (Cnt.e asks 140) and the bar 205 nm below the
+        # source and drain stripes (M1.b asks 180).
         gates = boxes(cell, "GatPoly")
         x0, x1 = dx + gates[0].left, dx + gates[-1].right
         middle = (x0 + x1) // 2
@@ -388,8 +398,8 @@ for row in rows:
     elif row.kind in ("res", "res_flat"):
         build_res(row, flat=row.kind == "res_flat")
 for name, device in devices.items():
-    if device["left"]:
-        fail(f"{name}: {device['left']} units not placed")
+    if device["unplaced"]:
+        fail(f"{name}: {device['unplaced']} units not placed")
 
 # taps span the widest row
 span = max(max(-row.extent[0], row.extent[1]) for row in rows if row.kind not in ("ptap", "ntap"))
