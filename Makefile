@@ -2,10 +2,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pontia.toml
 BENCHES := ac ac_cpd2p5 noise compress power receive prbs balance stability startup powerup op
 
-.PHONY: test unit signoff typical decoder crossings clean
+.PHONY: test unit signoff typical decoder crossings layout clean
 
 # CI entry point
-test: unit signoff
+test: unit layout signoff
+	$(SIGNOFF) run signoff/tia_input.toml
 
 unit:
 	python3 -m pytest -q tests
@@ -42,6 +43,11 @@ crossings:
 	python3 tools/crossings.py --config tools/crossings.toml --runs build/crossings --crossings $(CROSSINGS) \
 	    --benches $(CROSSING_BENCHES) --command "make crossings" doc/crossings.rst || exit 1; \
 	if [ -n "$$failed" ]; then echo "missed or failed:$$failed (logs in build/crossings/CROSSING.log)"; exit 1; fi
+
+# The input stage's GDS from the kit's PCells, which KLayout finds through KLAYOUT_PATH
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia_input.py
 
 clean:
 	rm -rf build
