@@ -1,6 +1,6 @@
 .subckt tia_input VDD VSS IN S2DP S2DN SW1B SW2B SW3B SW3 IBP_TIA1
 * INPUT SINK AND COMMON-GATE DEVICE
-XRIN IN VSS VSS rppd w=2u l=22u b=0                  ; 2.87 kOhm
+XRIN IN VSS VSS rppd w=2u l=23.6u b=0                ; 3.07 kOhm
 XMN1A S2DP GA IN VSS sg13_lv_nmos w=5u l=0.13u ng=2    ; strong inversion keeps gm1 low
 
 * SETTING 0 CURRENT
@@ -13,7 +13,7 @@ XSIN0 S0 SW3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMPD IBP_TIA1 IBP_TIA1 VDD VDD sg13_lv_pmos w=8u l=0.2u ng=2
 XRTF IBP_TIA1 TG VSS rppd w=0.5u l=96u b=0           ; 50 kOhm with CTF keeps the mirror's noise out of band
 XCTF VDD TG VDD VDD sg13_lv_pmos w=40u l=25u ng=4      ; 11 pF
-XMPT T TG VDD VDD sg13_lv_pmos w=800u l=0.2u ng=160    ; 100 x 20 uA
+XMPT T TG VDD VDD sg13_lv_pmos w=800u l=0.2u ng=200    ; 100 x 20 uA
 XMP2A D2A IN T VDD sg13_lv_pmos w=160u l=0.2u ng=32
 XMP2B D2B VREF T VDD sg13_lv_pmos w=160u l=0.2u ng=32
 
@@ -35,21 +35,21 @@ XRA0 D2A A0 VSS rppd w=1u l=7.7u b=0                       ; 2 kOhm, near the bo
 XSA0 A0 SW3 D2B VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * LEVEL SHIFT
-XMPFS GA TG VDD VDD sg13_lv_pmos w=80u l=0.2u ng=16   ; 0.2 mA
+XMPFS GA TG VDD VDD sg13_lv_pmos w=80u l=0.2u ng=20   ; 0.2 mA
 XMFA VSS D2A GA GA sg13_lv_pmos w=64u l=0.13u ng=16
 
 * ANTIPHASE DEVICE
-XMN1B S2DN GB F VSS sg13_lv_nmos w=54u l=0.13u ng=8
-XMN1B0 B0 GB F VSS sg13_lv_nmos w=162u l=0.13u ng=24     ; three more copies of MN1B at setting 0
+XMN1B S2DN GB F VSS sg13_lv_nmos w=56u l=0.13u ng=8
+XMN1B0 B0 GB F VSS sg13_lv_nmos w=168u l=0.13u ng=24     ; three more copies of MN1B at setting 0
 XSB0 S2DN SW3B B0 VDD sg13_lv_pmos w=20u l=0.13u ng=4   ; in the drain, so only its junction is on S2DN
-XMF VDD GA F VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XMF VDD GA F VSS sg13_lv_nmos w=18u l=0.13u ng=4
 XRF F VSS VSS rppd w=4u l=4.5u b=0
-XRF0 F SF0 VSS rppd w=2u l=9.2u b=0                      ; carries MN1B0's current, so F holds its level
-XSF0 SF0 SW3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XRF0 F SF0 VSS rppd w=4u l=6.9u b=0                      ; carries MN1B0 and the rise in MF, so F holds its level
+XSF0 SF0 SW3 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
 * ANTIPHASE BIAS
 XMPRB DREP X VDD VDD sg13_lv_pmos w=3.8u l=0.2u ng=2    ; twice the reference chain, so MN1B follows the IN sink
-XMRB DREP DREP F VSS sg13_lv_nmos w=19.7u l=0.13u ng=2
+XMRB DREP DREP F VSS sg13_lv_nmos w=24.5u l=0.13u ng=3 ; replica of MN1B at its density
 XRGB DREP GB VSS rppd w=0.5u l=385u b=0              ; 200 kOhm
 XCGB VSS GB VSS VSS sg13_lv_nmos w=40u l=10u ng=4
 
