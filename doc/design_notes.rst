@@ -4,8 +4,8 @@ Design notes
 Each entry is a design failure met while building pontia, with its cause and the fix. Figures name the
 run that gave them: ``signoff sim`` of one bench at one corner, or the whole ``signoff run`` of CI.
 
-Input stage
------------
+Input stage, first cut
+----------------------
 
 **The antiphase branch could not be balanced with a mirror.** The plan mirrored the regulation pair's
 non-inverting half into MN1B with a ratio N = 2/(gm2 Zin). At the planned Zin near 30 Ohm that asks for
@@ -72,6 +72,92 @@ of the plan. A longer MN1A (L = 0.3 to 0.5 um) gains 25 to 60 mV but costs 15 to
 setting 3, and a narrower pair gains 15 mV. PMOS followers from D2A and D2B to the NMOS gates gave
 300 to 450 mV of margin on a scratch copy, but moved IN up by 60 to 180 mV and took the tail out of
 saturation, so they need the loads resized with them. The row stays on the pending list.
+
+Input stage, reworked for noise
+-------------------------------
+
+The first cut could not reach the noise row, so the stage was reworked as follows.
+
+- MN1A (5 um, L = 0.13 um, strong inversion) is the common-gate device on IN.
+- The booster is the PMOS pair MP2A and MP2B on a mirror load (XMLA, XMLB). Its output D2A drives MN1A's
+  gate GA through a PMOS follower (XMFA) whose bulk sits on its own source.
+- MP2B's gate sits on VREF, a filtered reference, and no longer on F.
+- MF copies GA onto F, the source of the antiphase device MN1B, and MN1B's gate GB is held by a replica
+  (XMRB, with its source on F) through a 200 kOhm and 6 pF low-pass.
+- MN1A is therefore driven at its gate from the booster and at its source by the photocurrent, and MN1B
+  is driven at its source from MN1A's gate.
+
+The small-signal figures that set the sizes are the following, where gm1 is MN1A's transconductance, A
+the booster's gain from IN to GA and alpha the gain from GA to F.
+
+- Booster gain: A = gm2 / (gds2 + gdsL) x beta, with beta the follower's gain. At tt the operating point
+  gives gm2 = 9.09 mS, gds2 + gdsL = 0.64 mS and beta near 0.95, so A = 13.4. The op bench reads 12.2 at
+  100 MHz.
+- Input impedance: Zin = 1 / (gm1 (1 + A)) = 91 Ohm for gm1 = 0.83 mS. The zin probe reads 92 Ohm at
+  100 MHz.
+- Input pole: 1 / (2 pi (Cpd (Rs + Zin) + Cin Zin)), with Cpd = 0.5 pF and Rs = 50 Ohm.
+- Balance: iB / iA = alpha gmB A / ((1 + A) gm1), with alpha = gmF / (gmF + gmbF + gmB + 1/RF).
+  The operating point gives alpha = 0.485 (0.482 simulated) and iB / iA = 0.976, which is -0.21 dB.
+  The balance bench reads -0.11 dB.
+- Noise weights, input referred:
+  - the booster's input noise vn counts with (gm1 + Y_IN), since the regulation loop cancels it on
+    the MN1A side but not in the antiphase current;
+  - MN1A's channel noise counts with one half;
+  - the IN sink counts as 4kT I / V_IN;
+  - each output load counts as sqrt(4kT / RL) / 2.
+  At tt this gives 49 nA for MN1A (simulated 57), 54 nA for each pair device (simulated 84 and 76, the
+  rest being induced gate noise), 61 nA for the IN sink (60) and 54 nA for each load (53 and 48).
+- Headroom: the pair's tail needs VDD - IN - Vsg2 above its saturation voltage. VREF is 0.44 of VDD less
+  the Vsg of a replica of the pair (XMPR), so the tail keeps (1 - 0.44) (VDD - Vsg2) whatever the corner.
+  The same chain sets MN1B's current and the IN sink's, so the servo's standing current stays within
+  19 to 25 uA over the corners.
+
+Every figure above is from ``signoff sim`` of the op, ac, balance and noise benches at tt on the schematic
+of commit 0fed0c9.
+
+**The antiphase current carried the booster's noise at the full weight of Zin.** In the first cut the
+antiphase current came from the booster's output. The booster's input noise therefore reached the output
+with a weight near gm1 in parallel with gmF. With the booster's gain of 1.2 to 2 that weight could not fall
+without losing the input pole. A mirror load raises A to 10.7 to 13.0 over corners, so gm1 could fall from
+about 6 mS to 0.83 mS at the same input impedance.
+
+**The pair's second gate on F made a positive loop.** With a gain of ten, the path from GA through MF to F
+and back into MP2B closes a positive loop with a gain near A times alpha, which latches. MP2B now sits on
+VREF, so that path is open. The stability bench has no F loop left to break.
+
+**The antiphase device's gate filter was wired with its gate on VSS.** GB then followed F, and the noise
+of the 200 kOhm resistor reached the output at 303 nA (noise bench, tt). The MOS capacitor is now wired
+with its gate on GB.
+
+**A resistor-referenced VREF left the tail in triode at ss_hot.** VREF as a bias current times an rppd
+resistor rose with temperature, and IN reached 0.34 V at ss_hot, where the tail's margin fell to -79 mV.
+VREF now follows VDD less a replica of the pair's Vsg, and the tail keeps 67 mV at ss_hot.
+
+**A low-Vth follower was not enough for the input pole at ss_hot.** With the follower's bulk on VDD its
+body effect cost about 20% of A. At ss_hot the receiver's bandwidth at setting 3 was 757 MHz. With the
+bulk on its own source it is 877 MHz, and A rises from 7.9 to 10.2.
+
+**The mirror load's own pole limited the booster.** At L = 1 um the mirror's gates put about 1.5 pF on
+D2B, and the mirror's half of the gain rolled off near 500 MHz. At L = 0.6 um it is out of band.
+
+**A 0.5 mA pp photocurrent cut both input devices off at setting 0.** With 80 uA in each input device, a
+0.25 mA swing either way turns them off, and the compression bench read 1.53 dB at tt. At setting 0 an
+extra IN sink (XRIN0) and three more antiphase devices (XMN1B0) are switched in, and an extra F sink keeps
+F's level. Compression is 0.31 dB at tt. Noise does not count at setting 0.
+
+**At setting 0 the regulation loop's margin fell to 46 degrees.** With four times the current, gm1 doubles
+and the loop crosses higher. A 2 kOhm resistor between D2A and D2B, switched in at setting 0 only, halves
+the booster's gain there. The smallest margin is now 56 degrees, at ss_cold and setting 3.
+
+**The balance drifted with temperature.** MN1A runs in strong inversion and MN1B in moderate inversion, so
+their transconductances per current do not drift alike. Nominal balance runs from -0.47 dB (ff_cold) to
++0.41 dB (ss_hot) after MF was widened to centre it.
+
+**The peaking control buys little.** The cross-coupled pair with switched source capacitors cancels about
+25 fF of each output's 108 fF at setting 3, and 25 fF at setting 2. At tt the receiver gives 1050 MHz at
+setting 3 without it and 1090 MHz with it. Settings 0 to 2 stay at 1520, 1210 and 1190 MHz. Peaking is at
+most 0.29 dB in both cases. A larger pair adds its own capacitance and gave no more. The stage's response at
+setting 3 is set by the input pole more than by the outputs, so a zero at the outputs has little to act on.
 
 Gain stage and output buffer
 ----------------------------
@@ -194,12 +280,19 @@ The noise row is not met. Each attempt is from the ``noise`` bench of the whole 
    corners.
 3. 2.4 mA of tail, the servo's standing current cut from 55 to 17 uA at tt, and its output mirror made
    1 to 1 so that the diode's noise is no longer multiplied: 367 nA at tt, 311 to 424 nA over corners.
+4. Mirror-loaded booster with a level-shift follower, MN1B on a replica bias, MP2B on a filtered reference,
+   150 uA in each input device and 1 kOhm loads: 224 nA at tt and 257 nA at ff_hot.
+5. About 110 uA in each input device, a 2 mA tail and a longer mirror: 205 nA at tt and 233 nA at ff_hot.
+   The bandwidth at setting 3 fell to 746 MHz at ss_hot and the tail went into triode there.
+6. VREF from a replica of the pair's Vsg, the pair at L = 0.2 um, the follower's bulk on its source, the
+   setting-0 currents and the centred balance: 210 nA at tt, 226 nA at ss_hot, 229 nA at ff_hot, 191 nA at
+   ss_cold and 194 nA at ff_cold (commit 0fed0c9). The DC servo's output device gives 66 to 72 nA of this.
 
-At tt the booster pair gives about 150 nA per device, the IN sink 115 nA, MF 110 nA, MN1A 100 nA, the S2D
-loads 86 and 73 nA and the gain stage 107 nA. The antiphase current is derived from the voltage on IN,
-so whatever moves IN is copied as signal. The booster's input noise divided by Zin (near 60 Ohm), MN1A's
-own noise and any current noise on IN all reach the output, and at 8 mW that floor lies well above
-250 nA.
+In attempt 3 at tt the booster pair gave about 150 nA per device, the IN sink 115 nA, MF 110 nA, MN1A 100 nA,
+the S2D loads 86 and 73 nA and the gain stage 107 nA. In that topology the antiphase current was derived
+from the voltage on IN, so whatever moved IN was copied as signal. The booster's input noise divided by Zin (near 60 Ohm), MN1A's
+own noise and any current noise on IN all reached the output, and at 8 mW that floor lay well above
+250 nA, which led to the rework of attempts 4 to 6.
 
 Layout
 ------
