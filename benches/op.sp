@@ -14,7 +14,12 @@ let s2d_cm_v = (v(xrx.s2dp) + v(xrx.s2dn))/2
 let s2d_offset_mv = (v(xrx.s2dp) - v(xrx.s2dn))*1e3
 let out_cm_v = (v(outp) + v(outn))/2
 let out_offset_mv = (v(outp) - v(outn))*1e3
-let servo_ua = @n.xrx.xservo.xmps.nsg13_lv_pmos[ids]*1e6
+let servo_fine_ua = @n.xrx.xservo.xmpf.nsg13_lv_pmos[ids]*1e6
+let servo_coarse_ua = @n.xrx.xservo.xmpc.nsg13_lv_pmos[ids]*1e6
+let servo_sink_ua = @n.xrx.xservo.xmk.nsg13_lv_nmos[ids]*1e6
+let servo_ua = servo_fine_ua + servo_coarse_ua - servo_sink_ua
+let servo_control_ua = @n.xrx.xservo.xmta.nsg13_lv_nmos[ids]*1e6
+let servo_filter_v = v(xrx.xservo.sg)
 let mn1a_ua = @n.xrx.xtia.xmn1a.nsg13_lv_nmos[ids]*1e6
 let mn1b_ua = @n.xrx.xtia.xmn1b.nsg13_lv_nmos[ids]*1e6
 echo "in_v = $&in_v"
@@ -23,6 +28,11 @@ echo "s2d_offset_mv = $&s2d_offset_mv"
 echo "out_cm_v = $&out_cm_v"
 echo "out_offset_mv = $&out_offset_mv"
 echo "servo_ua = $&servo_ua"
+echo "servo_fine_ua = $&servo_fine_ua"
+echo "servo_coarse_ua = $&servo_coarse_ua"
+echo "servo_sink_ua = $&servo_sink_ua"
+echo "servo_control_ua = $&servo_control_ua"
+echo "servo_filter_v = $&servo_filter_v"
 echo "mn1a_ua = $&mn1a_ua"
 echo "mn1b_ua = $&mn1b_ua"
 
@@ -40,8 +50,26 @@ let margin_mp2b_mv = (abs(@n.xrx.xtia.xmp2b.nsg13_lv_pmos[vds]) - abs(@n.xrx.xti
 echo "margin_mp2b_mv = $&margin_mp2b_mv"
 let margin_tail_mv = (abs(@n.xrx.xtia.xmpt.nsg13_lv_pmos[vds]) - abs(@n.xrx.xtia.xmpt.nsg13_lv_pmos[vdss]))*1e3
 echo "margin_tail_mv = $&margin_tail_mv"
-let margin_servo_mv = (abs(@n.xrx.xservo.xmps.nsg13_lv_pmos[vds]) - abs(@n.xrx.xservo.xmps.nsg13_lv_pmos[vdss]))*1e3
+
+* Servo devices that carry current in the dark, and the smallest of their margins.
+let margin_servo_pair_mv = (abs(@n.xrx.xservo.xmsa.nsg13_lv_pmos[vds]) - abs(@n.xrx.xservo.xmsa.nsg13_lv_pmos[vdss]))*1e3
+let margin_servo_tail_mv = (abs(@n.xrx.xservo.xmst.nsg13_lv_pmos[vds]) - abs(@n.xrx.xservo.xmst.nsg13_lv_pmos[vdss]))*1e3
+let margin_servo_mirror_mv = (abs(@n.xrx.xservo.xmsm2.nsg13_lv_nmos[vds]) - abs(@n.xrx.xservo.xmsm2.nsg13_lv_nmos[vdss]))*1e3
+let margin_servo_cascode_mv = (abs(@n.xrx.xservo.xmsc.nsg13_lv_nmos[vds]) - abs(@n.xrx.xservo.xmsc.nsg13_lv_nmos[vdss]))*1e3
+let margin_servo_control_mv = (abs(@n.xrx.xservo.xmta.nsg13_lv_nmos[vds]) - abs(@n.xrx.xservo.xmta.nsg13_lv_nmos[vdss]))*1e3
+let margin_servo_transconductor_tail_mv = (abs(@n.xrx.xservo.xmtt.nsg13_lv_nmos[vds]) - abs(@n.xrx.xservo.xmtt.nsg13_lv_nmos[vdss]))*1e3
+let margin_servo_pull_mv = (abs(@n.xrx.xservo.xmnf.nsg13_lv_nmos[vds]) - abs(@n.xrx.xservo.xmnf.nsg13_lv_nmos[vdss]))*1e3
+let margin_servo_mv = (abs(@n.xrx.xservo.xmpf.nsg13_lv_pmos[vds]) - abs(@n.xrx.xservo.xmpf.nsg13_lv_pmos[vdss]))*1e3
+echo "margin_servo_pair_mv = $&margin_servo_pair_mv"
+echo "margin_servo_tail_mv = $&margin_servo_tail_mv"
+echo "margin_servo_mirror_mv = $&margin_servo_mirror_mv"
+echo "margin_servo_cascode_mv = $&margin_servo_cascode_mv"
+echo "margin_servo_control_mv = $&margin_servo_control_mv"
+echo "margin_servo_transconductor_tail_mv = $&margin_servo_transconductor_tail_mv"
+echo "margin_servo_pull_mv = $&margin_servo_pull_mv"
 echo "margin_servo_mv = $&margin_servo_mv"
+let servo_margin_mv = min(min(min(margin_servo_pair_mv, margin_servo_tail_mv), min(margin_servo_mirror_mv, margin_servo_cascode_mv)), min(min(margin_servo_control_mv, margin_servo_transconductor_tail_mv), min(margin_servo_pull_mv, margin_servo_mv)))
+echo "servo_margin_mv = $&servo_margin_mv"
 let margin_follower_mv = (abs(@n.xrx.xbufp.xmf.nsg13_lv_nmos[vds]) - abs(@n.xrx.xbufp.xmf.nsg13_lv_nmos[vdss]))*1e3
 echo "margin_follower_mv = $&margin_follower_mv"
 let margin_sink_mv = (abs(@n.xrx.xbufp.xms.nsg13_lv_nmos[vds]) - abs(@n.xrx.xbufp.xms.nsg13_lv_nmos[vdss]))*1e3

@@ -1,43 +1,85 @@
 .subckt dc_servo VDD VSS IN OUTP OUTN SW3 SW3B IBP
-* SETTING 0 SINK
-* At the lowest setting the servo's plant is the segments' low differential resistance, so an extra
-* 0.1 mA through IN, with a sixfold servo output (XMPS0) switched in to carry it, raises the servo's
-* transconductance there without a DC step on MN1A. Noise does not count at that setting.
-XRS0 IN XS0 VSS rppd w=1u l=12.7u b=0                  ; 3.3 kOhm
-XSS0 XS0 SW3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* SW3 and SW3B are not used inside. The amplifier gives the loop enough gain at setting 0 without a
+* switched boost, so nothing on IN changes with the gain code.
 
-* DC SERVO SENSE
+* BIAS
+XMLD IBP IBP VDD VDD sg13_lv_pmos w=40u l=2u ng=8            ; 20 uA from the bias block
+XMST ST IBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1              ; 2 uA
+XMPB VC IBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1              ; 1 uA
+
+* SENSE
 * The resistors keep the amplifier's gate capacitance off the receiver's outputs.
-XRSP OUTP SP VSS rppd w=0.5u l=385u b=0              ; 200 kOhm
+XRSP OUTP SP VSS rppd w=0.5u l=385u b=0                      ; 200 kOhm
 XRSN OUTN SN VSS rppd w=0.5u l=385u b=0
 
-* DC SERVO AMPLIFIER
-XMLD IBP IBP VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XMST ST IBP VDD VDD sg13_lv_pmos w=0.4u l=2u ng=1   ; 2 uA
-XMSA SO SN ST VDD sg13_lv_pmos w=2u l=4u ng=1
-XMSB SM SP ST VDD sg13_lv_pmos w=2u l=4u ng=1
-XMSM1 SM SM VSS VSS sg13_lv_nmos w=2u l=16u ng=1
-XMSM2 SO SM VSS VSS sg13_lv_nmos w=2u l=16u ng=1
+* AMPLIFIER
+* Only the output side of the NMOS mirror is cascoded: a lone NMOS at 1 uA gives about 1.6 MOhm here,
+* which left a loop gain below 1 at setting 1. The cascode's gate sits two diode drops up, so XMSM2's
+* drain matches XMSM1's. XRSM lifts XMSB's drain to where SG sits, so that the pair's output
+* conductance adds no offset.
+XMSA SG SN ST VDD sg13_lv_pmos w=8u l=4u ng=2
+XMSB SMT SP ST VDD sg13_lv_pmos w=8u l=4u ng=2
+XRSM SMT SM VSS rppd w=0.5u l=577u b=0                       ; 300 kOhm
+XMSM1 SM SM VSS VSS sg13_lv_nmos w=8u l=4u ng=2
+XMSM2 SX SM VSS VSS sg13_lv_nmos w=8u l=4u ng=2
+XMSC SG VC SX VSS sg13_lv_nmos w=8u l=2u ng=2
+XMCB VC VC CB VSS sg13_lv_nmos w=8u l=2u ng=2
+XMCB2 CB CB VSS VSS sg13_lv_nmos w=8u l=4u ng=2
 
-* DC SERVO FILTER
-* The amplifier's output resistance and this RC set the servo's one dominant pole. The cap is an NMOS
-* at about 0.35 V, whose gate leakage is near 1 nA where a PMOS to VDD leaks 50 to 190 nA.
-XRSF SO SG VSS rppd w=0.5u l=962u b=0                   ; 500 kOhm
-XCI VSS SG VSS VSS sg13_lv_nmos w=60u l=28u ng=6        ; 18 pF
+* FILTER
+* The amplifier's output resistance and XCI set the loop's dominant pole. XRZ puts a zero near
+* 500 kHz, where the loop crosses at setting 3 with the mean photocurrent. The cap is an NMOS, whose
+* gate leakage (5 to 50 nA at 0.45 V) the amplifier must supply.
+XRZ SG SF VSS rppd w=0.5u l=34.6u b=0                        ; 18 kOhm
+XCI VSS SF VSS VSS sg13_lv_nmos w=60u l=28u ng=6             ; 18 pF
 
-* DC SERVO SOURCE
-* An NMOS current mirrored into IN keeps the filter node at an NMOS gate voltage, inside the amplifier's
-* output range. The servo senses the receiver's outputs, so a stage turned off by a high IN shows no
-* error and lets the servo fall back to mid-range.
-XMNS SD SG VSS VSS sg13_lv_nmos w=16u l=1u ng=4          ; 0.5 mA at 0.9 V, ss_cold
-XMPSD SD SD SS VDD sg13_lv_pmos w=40u l=1u ng=8
-XRSD VDD SS VSS rppd w=4u l=1.3u b=0                     ; degeneration
-XMPS IN SD SSO VDD sg13_lv_pmos w=40u l=1u ng=8         ; 1 to 1, so the diode's noise is not multiplied
-XRSO VDD SSO VSS rppd w=4u l=1.3u b=0
-XMPS0 PS0 SD SSO0 VDD sg13_lv_pmos w=240u l=1u ng=48    ; setting 0 only, six times XMPS
-XRSO0 VDD SSO0 VSS rppd w=24u l=1.3u b=0
-XSPS0 IN SW3B PS0 VDD sg13_lv_pmos w=20u l=0.13u ng=4   ; in the drain, so IN sees only this switch
+* TRANSCONDUCTOR
+* SG is compared with VREF, one mirror Vgs plus 0.25 V, so it tracks the cascode's lower limit and
+* stays low, where the filter cap's gate leakage is small. Ic, the current of XMTA, tops out at the
+* 40 uA tail and is turned around twice, so that the fine diode's degeneration does not eat the
+* pair's headroom.
+XMPR VREF IBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1            ; 1 uA
+XRR VREF RB VSS rppd w=0.5u l=481u b=0                       ; 250 kOhm
+XMNR RB RB VSS VSS sg13_lv_nmos w=8u l=4u ng=2
+XMPN NB IBP VDD VDD sg13_lv_pmos w=10u l=2u ng=2             ; 5 uA
+XMNB NB NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2
+XMTT TS NB VSS VSS sg13_lv_nmos w=64u l=2u ng=16             ; 40 uA
+XMTA DA SG TS VSS sg13_lv_nmos w=80u l=4u ng=16
+XMTB VDD VREF TS VSS sg13_lv_nmos w=80u l=4u ng=16
+XMPA DA DA VDD VDD sg13_lv_pmos w=16u l=1u ng=4
+XMPQ NQ DA VDD VDD sg13_lv_pmos w=8u l=1u ng=2               ; Ic/2
+XMNQ NQ NQ VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+XMNF FD NQ VSS VSS sg13_lv_nmos w=8u l=2u ng=2               ; Ic
+
+* FINE SOURCE
+* Carries the dark current with low noise: 8 kOhm of degeneration on each side, and an RC at the
+* output gate that keeps the noise of everything before it out of band.
+XRFD VDD FS VSS rppd w=1u l=30.8u b=0                        ; 8 kOhm
+XMPFD FD FD FS VDD sg13_lv_pmos w=4u l=0.5u ng=1
+XRFG FD FG VSS rppd w=0.5u l=385u b=0                        ; 200 kOhm
+XCFG VDD FG VDD VDD sg13_lv_pmos w=16u l=12u ng=2            ; 2 pF, 400 kHz with XRFG
+XRFO VDD FO VSS rppd w=1u l=30.8u b=0
+XMPF IN FG FO VDD sg13_lv_pmos w=4u l=0.5u ng=1            ; small, so its source capacitance keeps the degeneration to 700 MHz
+
+* COARSE SOURCE
+* XMPL feeds YC with 4.5 uA, so the coarse diode carries (Ic - 18 uA)/4 and is off in the dark. Its
+* hundredfold copy carries the mean photocurrent.
+XMPL YC IBP VDD VDD sg13_lv_pmos w=9u l=2u ng=2             ; 4.5 uA
+XMNC YC NQ VSS VSS sg13_lv_nmos w=2u l=2u ng=1               ; Ic/4
+XMPCD YC YC VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XMPC IN YC VDD VDD sg13_lv_pmos w=200u l=1u ng=40            ; 100 times XMPCD
+
+* SINK
+* XMPT feeds ZK with 10 uA and XMNK takes 4 Ic, so the sink diode carries 10 uA - 4 Ic and turns
+* off above 2.5 uA of Ic. Its fourfold copy lets the servo pull up to 40 uA out of IN where mismatch
+* asks for it.
+XMPT ZK IBP VDD VDD sg13_lv_pmos w=20u l=2u ng=4             ; 10 uA
+XMNK ZK NQ VSS VSS sg13_lv_nmos w=32u l=2u ng=8              ; 4 Ic
+XMKD ZK ZK VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMK IN ZK VSS VSS sg13_lv_nmos w=8u l=2u ng=4                ; 4 times XMKD
 
 * WIRE LOADS
 C_SG SG VSS 4f
+C_SF SF VSS 4f
+C_FG FG VSS 4f
 .ends
