@@ -7,7 +7,7 @@ Ipd pd 0 dc 0
 * SERVO FILTER START
 * Every node starts at 0 V. A 20 ns current pulse into the servo's filter node starts the second
 * run with that node near 1.1 V, the other extreme, since .ic does not reach it.
-Icharge 0 xrx.xservo.sg pwl(0 0 1n {sg_charge} 21n {sg_charge} 22n 0)
+Icharge 0 xrx.xservo.sf pwl(0 0 1n {sg_charge} 21n {sg_charge} 22n 0)
 
 .control
 set num_threads=1
@@ -22,7 +22,7 @@ while run < 2
   let charge = run*1m
   alterparam sg_charge = $&charge
   reset
-  save outp outn in vdd xrx.xservo.sg
+  save outp outn in vdd xrx.xservo.sf
   tran 20n 150u uic
   let diff = v(outp) - v(outn)
   let common = (v(outp) + v(outn))/2
@@ -33,7 +33,7 @@ while run < 2
   meas tran common_end avg common from=140u to=150u
   meas tran in_end avg v(in) from=140u to=150u
   let filter_start = -1e9
-  meas tran filter_start find v(xrx.xservo.sg) at=25n
+  meas tran filter_start find v(xrx.xservo.sf) at=25n
   if in_end < -1e8
     quit 1
   end
@@ -42,8 +42,11 @@ while run < 2
   end
   let start[run] = filter_start
   let error = abs(diff - diff_end) + abs(common - common_end) + abs(v(in) - in_end)
-  let last = 0
+  let last = -1
   meas tran last when error=5m cross=LAST
+  if last < 0
+    quit 1
+  end
   let settle[run] = last*1e6
   let offset[run] = abs(diff_end)*1e3
   let level[run] = in_end
