@@ -56,8 +56,8 @@ XMNF FD NQ VSS VSS sg13_lv_nmos w=8u l=2u ng=2               ; Ic
 * output gate that keeps the noise of everything before it out of band.
 XRFD VDD FS VSS rppd w=1u l=30.8u b=0                        ; 8 kOhm
 XMPFD FD FD FS VDD sg13_lv_pmos w=4u l=0.5u ng=1
-XRFG FD FG VSS rppd w=0.5u l=385u b=0                        ; 200 kOhm
-XCFG VDD FG VDD VDD sg13_lv_pmos w=16u l=12u ng=2            ; 2 pF, 400 kHz with XRFG
+XRFG FD FG VSS rppd w=0.5u l=77u b=0                         ; 40 kOhm
+XCFG VDD FG VDD VDD sg13_lv_pmos w=16u l=12u ng=2            ; 2 pF, 2 MHz with XRFG
 XRFO VDD FO VSS rppd w=1u l=30.8u b=0
 XMPF IN FG FO VDD sg13_lv_pmos w=4u l=0.5u ng=1            ; small, so its source capacitance keeps the degeneration to 700 MHz
 
