@@ -28,10 +28,13 @@ XMCB2 CB CB VSS VSS sg13_lv_nmos w=8u l=4u ng=2
 
 * FILTER
 * The amplifier's output resistance and XCI set the loop's dominant pole. XRZ puts a zero near
-* 500 kHz, where the loop crosses at setting 3 with the mean photocurrent. The cap is an NMOS, whose
-* gate leakage (5 to 50 nA at 0.45 V) the amplifier must supply.
+* 500 kHz, where the loop crosses at setting 3 with the mean photocurrent. XCI's channel sits on CW, a
+* diode about 0.3 V under SF, because its gate leakage, which the amplifier must supply as an offset,
+* is 5 to 90 nA with the channel at VSS and falls steeply with the oxide voltage.
 XRZ SG SF VSS rppd w=0.5u l=34.6u b=0                        ; 18 kOhm
-XCI VSS SF VSS VSS sg13_lv_nmos w=60u l=28u ng=6             ; 18 pF
+XCI CW SF CW VSS sg13_lv_nmos w=60u l=28u ng=6               ; 18 pF
+XMPW CW IBP VDD VDD sg13_lv_pmos w=10u l=2u ng=2             ; 5 uA
+XMNW CW CW VSS VSS sg13_lv_nmos w=80u l=4u ng=16             ; a quarter of XMCB2's density
 
 * TRANSCONDUCTOR
 * SG is compared with VREF, one mirror Vgs plus 0.25 V, so it tracks the cascode's lower limit and
