@@ -18,8 +18,8 @@ let servo_fine_ua = @n.xrx.xservo.xmpf.nsg13_lv_pmos[ids]*1e6
 let servo_coarse_ua = @n.xrx.xservo.xmpc.nsg13_lv_pmos[ids]*1e6
 let servo_sink_ua = @n.xrx.xservo.xmk.nsg13_lv_nmos[ids]*1e6
 let servo_ua = servo_fine_ua + servo_coarse_ua - servo_sink_ua
-* The sink's full scale is four times XMPT, so the reserve is what the servo can still take out of IN.
-let servo_reserve_ua = servo_ua + 4*@n.xrx.xservo.xmpt.nsg13_lv_pmos[ids]*1e6
+* The sink's full scale is six times XMPT, so the reserve is what the servo can still take out of IN.
+let servo_reserve_ua = servo_ua + 6*@n.xrx.xservo.xmpt.nsg13_lv_pmos[ids]*1e6
 let servo_control_ua = @n.xrx.xservo.xmta.nsg13_lv_nmos[ids]*1e6
 let servo_filter_v = v(xrx.xservo.sg)
 let mn1a_ua = @n.xrx.xtia.xmn1a.nsg13_lv_nmos[ids]*1e6

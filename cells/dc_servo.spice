@@ -74,12 +74,12 @@ XMPC IN YC VDD VDD sg13_lv_pmos w=200u l=1u ng=40            ; 100 times XMPCD
 
 * SINK
 * XMPT feeds ZK with 10 uA and XMNK takes 4 Ic, so the sink diode carries 10 uA - 4 Ic and turns
-* off above 2.5 uA of Ic. Its fourfold copy lets the servo pull up to 40 uA out of IN where mismatch
+* off above 2.5 uA of Ic. Its sixfold copy lets the servo pull up to 60 uA out of IN where mismatch
 * asks for it.
 XMPT ZK IBP VDD VDD sg13_lv_pmos w=20u l=2u ng=4             ; 10 uA
 XMNK ZK NQ VSS VSS sg13_lv_nmos w=32u l=2u ng=8              ; 4 Ic
 XMKD ZK ZK VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMK IN ZK VSS VSS sg13_lv_nmos w=8u l=2u ng=4                ; 4 times XMKD
+XMK IN ZK VSS VSS sg13_lv_nmos w=12u l=2u ng=6               ; 6 times XMKD
 
 * WIRE LOADS
 C_SG SG VSS 4f

@@ -73,6 +73,131 @@ setting 3, and a narrower pair gains 15 mV. PMOS followers from D2A and D2B to t
 300 to 450 mV of margin on a scratch copy, but moved IN up by 60 to 180 mV and took the tail out of
 saturation, so they need the loads resized with them. The row stays on the pending list.
 
+DC servo
+--------
+
+The servo senses OUTP and OUTN through 200 kOhm, amplifies the difference in a PMOS pair whose NMOS
+mirror is cascoded on its output side, and drives SG. SG carries the loop's dominant pole (XCI, 18 pF,
+with the zero of XRZ in series). A differential NMOS pair compares SG with VREF and turns it into a
+control current Ic out of a 40 uA tail. Ic drives three outputs on IN:
+
+- a fine PMOS source with 8 kOhm of degeneration on each side and a 2 MHz RC on its gate, which
+  carries the dark current with low noise,
+- a coarse PMOS source, 25 (Ic - 18 uA), which is off in the dark and carries the mean photocurrent,
+- an NMOS sink, 6 (10 uA - 4 Ic), which is off above Ic = 2.5 uA and lets the servo pull current out
+  of IN where mismatch asks for it.
+
+The servo therefore drives both ways. Nothing on IN is switched with the gain code, so SW3 and SW3B are
+no longer used inside the cell. The setting-0 boost of the first cut is gone because the cascoded
+amplifier gives the loop a DC gain of 5 or more at setting 0.
+
+**Loop gain.** With the amplifier's transconductance gm1 and output resistance ro, the pair's
+transconductance gc = gmA gmB / (gmA + gmB), the output path's current gain K and the receiver's DC
+transimpedance Zt(g) from IN to OUTP - OUTN at setting g, the loop gain is ::
+
+  T(s) = gm1 (ro || (RZ + 1/(s C))) gc K Zt(g)
+
+which crosses unity near fc = gm1 gc K Zt(g) / (2 pi C). K is 1 in the dark (fine source), 26 once the
+coarse source is on and 25 in the sink's range. At tt the op bench gives gm1 = 14.7 uS, ro = 15.6 MOhm,
+gc = 0.174 mS and a C of 15.3 pF (XCI is only partly inverted at 0.28 V). A scratch deck with the servo
+replaced by a fixed current gives Zt = 163, 343, 737 and 1644 Ohm at settings 0 to 3.
+
+=============  ===========  ===========  ===========  ===========
+Setting, dark  T, expected  T at 1 Hz    fc expected  fc simulated
+=============  ===========  ===========  ===========  ===========
+0              6.5          5.3          4.3 kHz      3.5 kHz
+1              13.7         11.2         9.1 kHz      7.5 kHz
+2              29           24           19.6 kHz     16.2 kHz
+3              65           54           43.7 kHz     36.2 kHz
+=============  ===========  ===========  ===========  ===========
+
+The simulated figures come from the stability bench at tt. The expression reads 21 to 24% high
+throughout. With 0.25 mA of mean photocurrent the coarse source
+raises the loop gain about 18 times, and the crossing at setting 3 moves to 1.4 MHz at tt and
+1.8 MHz at ff_cold. XRZ puts a zero near 500 kHz for those crossings. The smallest margin over all
+settings, dark and with the mean, swept from 1 Hz, is 65 deg at ff_cold and ff_hot, 73 deg at tt and
+82 deg at ss_cold and ss_hot (stability bench at each corner). The servo's own noise is 33 nA at tt (noise bench, the
+sum of the share_xservo_* lines), mostly the fine source and its degeneration.
+
+**Standing current.** Over 20 mismatch samples at ss_cold the servo's net current spans -12.5 to
+37.9 uA (sigma 9.5 uA, servo_op bench), against 7.5 uA nominal. The first cut could only source, and
+it cut off in three such samples (review of the first cut, F4). Now the sink takes over below zero.
+Its full scale is six times XMPT, 39 uA at ss_cold, so the current that the servo can still take out of
+IN (servo_reserve_ua) is 47 uA nominal, which is 4.9 sigma, and 25 uA in the worst sample. The
+servo_reserve row asks for 10 uA in every sample.
+
+**Headroom at ff_hot.** SG is held within 0.1 V of VREF, which is one mirror Vgs plus 0.25 V, so SG
+tracks the lower limit of the cascoded mirror, Vgs of XMSM2 plus the saturation voltage of XMSC. The
+stack from VSS is XMSM2 (0.18 V), XMSC (to SG at 0.45 to 0.56 V), and from VDD the tail XMST and the
+pair XMSA. The pair's tail XMTT sits at SG less the pair's Vgs. The op bench at ff_hot, dark and with
+0.25 mA of mean photocurrent, gives these saturation margins:
+
+==========================  =======  ============
+Device                      Dark     0.25 mA mean
+==========================  =======  ============
+XMST, amplifier tail        126 mV   125 mV
+XMSA, amplifier pair        289 mV   177 mV
+XMSM2, mirror               36 mV    40 mV
+XMSC, cascode               132 mV   240 mV
+XMTT, transconductor tail   99 mV    138 mV
+XMNF, fine diode's pull     434 mV   68 mV
+XMPF, fine source           474 mV   246 mV
+==========================  =======  ============
+
+Every device that carries current in the dark is saturated at every corner, by 36 mV or more (XMSM2 at
+ff_hot, op bench). With the mean present at ss_hot, XMNF leaves saturation by 68 mV: the fine source then stops
+following Ic and the coarse source carries the rest, and the loop still holds the offset at 0.9 mV (scratch op with the mean, ss_hot).
+
+**IN range.** A scratch copy of the input stage with longer XRA and XRB moved IN to 0.30 V (ss_cold)
+to 0.53 V (ff_hot), and one with shorter loads to 0.21 to 0.40 V, each with XRIN resized for a dark
+standing current near 10 uA at tt. The servo regulated at every corner in both, dark and with
+0.25 mA of mean, and with IN at 0.53 V its offset was at most 2.2 mV and its smallest margin 65 deg
+(scratch op and stability runs at the five corners). The servo needs IN's sink to carry the common-gate device's current plus 5 to 15 uA in the dark
+at every corner: below 2.5 uA of Ic the sink starts, and above 18 uA the coarse source does, both
+noisy.
+
+**Gain steps.** The gain_step bench steps between adjacent settings each way with a 20 uA peak-to-peak
+tone at 100 MHz on 0.25 mA of mean. The tone is within 0.5 dB of its new amplitude in the first 100 ns
+window after every step at every corner. The largest offset is 1.2 mV at tt and 4.7 mV at ff_hot.
+It is the static offset, doubled for the 20 us that the loop needs after a step up, since the
+receiver's gain doubles before the servo follows. Each corner costs about 110 s of CPU time (six
+transients of 20.2 us with a 2 ns step); the power-up rows with 20 samples cost about 6.7 CPU minutes
+at each of their two corners, run in parallel by signoff.
+
+Failures met while building it:
+
+- **The amplifier had no gain.** A plain NMOS mirror at 1 uA gives only 1.6 MOhm in this kit (gds
+  0.6 uS at L = 4 um), and the loop gain at setting 1 was 0.83 (stability, tt). The mirror's output side
+  is now cascoded, with its gate two diode drops up so that both lower drains match.
+- **A low-voltage cascode failed on the diode side.** At ff_hot the mirror's Vgs is 0.17 V, and the
+  diode-side cascode ran at 9 mV, which unbalanced the mirror by 7% and left 8.9 mV of offset (op,
+  ff_hot). Only the output side is cascoded now, and XRSM lifts the other pair device's drain to where
+  SG sits.
+- **SG followed the transconductor's threshold.** With a single degenerated NMOS as the transconductor,
+  SG sat at 0.28 V at ff_hot and put the cascode 106 mV into triode (op, ff_hot). The differential pair
+  against VREF fixed SG's level.
+- **The pair ran out of headroom in light.** With the fine diode and its 8 kOhm as the pair's load,
+  XMTA went 147 mV into triode at ss_hot with 0.25 mA of mean, and the offset reached 200 mV (scratch
+  op, ss_hot). Ic is now turned around twice before it reaches the fine diode. A PMOS pair, tried
+  first, left its tail in triode at ss_hot (-12 mV).
+- **A threshold made from a difference of large currents drifted.** With the sink's threshold taken as
+  the 40 uA tail less 35 uA, the sink carried 4.2 uA at ff_hot in the dark. It now compares 4 Ic with
+  10 uA.
+- **The filter cap's gate leakage set the offset.** XCI leaked 12 nA at tt and 51 nA at ff_hot at
+  0.45 to 0.55 V, which the amplifier can only supply with an input offset of I/gm1: 1.9 mV dark and
+  5.3 mV with the mean at ff_hot (op), and 11 mV after gain steps up (gain_step, ff_hot). VREF now
+  tracks the mirror's Vgs, which keeps SG low, and XCI's channel sits on CW, about 0.3 V below SF. The
+  offset with the mean at ff_hot fell to 2.3 mV.
+- **The loop crossed too high with the mean present.** The coarse source multiplies the loop gain, and
+  the crossing at setting 3 reached 600 kHz with 39 deg of margin at ff_hot (stability). XRZ adds a zero
+  near 500 kHz.
+- **The fine source's own capacitance undid its degeneration.** A 20 um by 1 um output device gave
+  48.6 nA of servo noise at tt (noise), because its source capacitance shorts 8 kOhm above about
+  100 MHz. A 4 um by 0.5 um device keeps the degeneration to 700 MHz, 31 to 33 nA.
+- **The fine gate filter peaked the AC response.** At 400 kHz it added lag to the dark loop at 100 kHz
+  to 1 MHz, and peaking at setting 3 rose to 0.51 dB (ac, tt). At 2 MHz it is 0.29 dB, and its
+  diode-side noise is still out of band.
+
 Gain stage and output buffer
 ----------------------------
 
