@@ -1,6 +1,6 @@
 .subckt tia_input VDD VSS IN S2DP S2DN SW1B SW2B SW3B SW3 IBP_TIA1
 * INPUT SINK AND COMMON-GATE DEVICE
-XRIN IN VSS VSS rppd w=2u l=23.6u b=0                ; 3.07 kOhm
+XRIN IN VSS VSS rppd w=2u l=25.7u b=0                ; 3.34 kOhm
 XMN1A S2DP GA IN VSS sg13_lv_nmos w=5u l=0.13u ng=2    ; strong inversion keeps gm1 low
 
 * SETTING 0 CURRENT
