@@ -15,8 +15,8 @@ XRSN OUTN SN VSS rppd w=0.5u l=385u b=0
 * which left a loop gain below 1 at setting 1. The cascode's gate sits two diode drops up, so XMSM2's
 * drain matches XMSM1's. XRSM lifts XMSB's drain to where SG sits, so that the pair's output
 * conductance adds no offset.
-XMSA SG SN ST VDD sg13_lv_pmos w=8u l=4u ng=2
-XMSB SMT SP ST VDD sg13_lv_pmos w=8u l=4u ng=2
+XMSA SG SN ST VDD sg13_lv_pmos w=2u l=4u ng=1
+XMSB SMT SP ST VDD sg13_lv_pmos w=2u l=4u ng=1
 XRSM SMT SM VSS rppd w=0.5u l=577u b=0                       ; 300 kOhm
 XMSM1 SM SM VSS VSS sg13_lv_nmos w=8u l=4u ng=2
 XMSM2 SX SM VSS VSS sg13_lv_nmos w=8u l=4u ng=2
@@ -37,14 +37,14 @@ XMNW CW CW VSS VSS sg13_lv_nmos w=80u l=4u ng=16             ; a quarter of XMCB
 * TRANSCONDUCTOR
 * SG is compared with VREF, one mirror Vgs plus 0.25 V, so it tracks the cascode's lower limit and
 * stays low, where the filter cap's gate leakage is small. Ic, the current of XMTA, tops out at the
-* 40 uA tail and is turned around twice, so that the fine diode's degeneration does not eat the
+* 55 uA tail and is turned around twice, so that the fine diode's degeneration does not eat the
 * pair's headroom.
 XMPR VREF IBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1            ; 1 uA
 XRR VREF RB VSS rppd w=0.5u l=481u b=0                       ; 250 kOhm
 XMNR RB RB VSS VSS sg13_lv_nmos w=8u l=4u ng=2
 XMPN NB IBP VDD VDD sg13_lv_pmos w=10u l=2u ng=2             ; 5 uA
 XMNB NB NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2
-XMTT TS NB VSS VSS sg13_lv_nmos w=64u l=2u ng=16             ; 40 uA
+XMTT TS NB VSS VSS sg13_lv_nmos w=88u l=2u ng=22             ; 55 uA
 XMTA DA SG TS VSS sg13_lv_nmos w=80u l=4u ng=16
 XMTB VDD VREF TS VSS sg13_lv_nmos w=80u l=4u ng=16
 XMPA DA DA VDD VDD sg13_lv_pmos w=16u l=1u ng=4
@@ -63,18 +63,18 @@ XRFO VDD FO VSS rppd w=1u l=30.8u b=0
 XMPF IN FG FO VDD sg13_lv_pmos w=4u l=0.5u ng=1            ; small, so its source capacitance keeps the degeneration to 700 MHz
 
 * COARSE SOURCE
-* XMPL feeds YC with 4.5 uA, so the coarse diode carries (Ic - 18 uA)/4 and is off in the dark. Its
+* XMPL feeds YC with 7.5 uA, so the coarse diode carries (Ic - 30 uA)/4 and is off in the dark. Its
 * hundredfold copy carries the mean photocurrent.
-XMPL YC IBP VDD VDD sg13_lv_pmos w=9u l=2u ng=2             ; 4.5 uA
+XMPL YC IBP VDD VDD sg13_lv_pmos w=15u l=2u ng=3            ; 7.5 uA
 XMNC YC NQ VSS VSS sg13_lv_nmos w=2u l=2u ng=1               ; Ic/4
 XMPCD YC YC VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XMPC IN YC VDD VDD sg13_lv_pmos w=200u l=1u ng=40            ; 100 times XMPCD
 
 * SINK
-* XMPT feeds ZK with 10 uA and XMNK takes 4 Ic, so the sink diode carries 10 uA - 4 Ic and turns
-* off above 2.5 uA of Ic. Its sixfold copy lets the servo pull up to 60 uA out of IN where mismatch
+* XMPT feeds ZK with 4 uA and XMNK takes 4 Ic, so the sink diode carries 4 uA - 4 Ic and turns
+* off above 1 uA of Ic. Its sixfold copy lets the servo pull up to 24 uA out of IN where mismatch
 * asks for it.
-XMPT ZK IBP VDD VDD sg13_lv_pmos w=20u l=2u ng=4             ; 10 uA
+XMPT ZK IBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2              ; 4 uA
 XMNK ZK NQ VSS VSS sg13_lv_nmos w=32u l=2u ng=8              ; 4 Ic
 XMKD ZK ZK VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMK IN ZK VSS VSS sg13_lv_nmos w=12u l=2u ng=6               ; 6 times XMKD

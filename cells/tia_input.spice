@@ -1,6 +1,6 @@
 .subckt tia_input VDD VSS IN S2DP S2DN SW1B SW2B SW3B SW3 IBP_TIA1
 * INPUT SINK AND COMMON-GATE DEVICE
-XRIN IN VSS VSS rppd w=2u l=25.7u b=0                ; 3.34 kOhm
+XRIN IN VSS VSS rppd w=2u l=26.4u b=0                ; 3.43 kOhm
 XMN1A S2DP GA IN VSS sg13_lv_nmos w=5u l=0.13u ng=2    ; strong inversion keeps gm1 low
 
 * SETTING 0 CURRENT
@@ -18,7 +18,7 @@ XMP2A D2A IN T VDD sg13_lv_pmos w=160u l=0.2u ng=32
 XMP2B D2B VREF T VDD sg13_lv_pmos w=160u l=0.2u ng=32
 
 * PAIR REFERENCE
-XMPR X X VDD VDD sg13_lv_pmos w=1.9u l=0.2u ng=1       ; the pair's density at 10 uA
+XMPR X X VDD VDD sg13_lv_pmos w=3.8u l=0.4u ng=2       ; near the pair's density at 10 uA, long for a steady copy
 XRX X VREFR VSS rppd w=0.5u l=67.9u b=0                ; 35 kOhm
 XRREF VREFR VSS VSS rppd w=0.5u l=53.3u b=0            ; 28 kOhm, IN near 0.44 of VDD less the pair's Vsg
 XRRF VREFR VREF VSS rppd w=0.5u l=385u b=0             ; 200 kOhm
@@ -48,8 +48,8 @@ XRF0 F SF0 VSS rppd w=4u l=6.9u b=0                      ; carries MN1B0 and the
 XSF0 SF0 SW3 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
 * ANTIPHASE BIAS
-XMPRB DREP X VDD VDD sg13_lv_pmos w=3.8u l=0.2u ng=2    ; twice the reference chain, so MN1B follows the IN sink
-XMRB DREP DREP F VSS sg13_lv_nmos w=24.5u l=0.13u ng=3 ; replica of MN1B at its density
+XMPRB DREP X VDD VDD sg13_lv_pmos w=7.6u l=0.4u ng=4    ; twice the reference chain, so MN1B follows the IN sink
+XMRB DREP DREP F VSS sg13_lv_nmos w=24.5u l=0.13u ng=3  ; replica of MN1B at its density
 XRGB DREP GB VSS rppd w=0.5u l=385u b=0              ; 200 kOhm
 XCGB VSS GB VSS VSS sg13_lv_nmos w=40u l=10u ng=4
 
