@@ -85,13 +85,4 @@ XSXP2 XP SW2B CP2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XCXP2 VDD CP2 VDD VDD sg13_lv_pmos w=2u l=0.8u ng=1      ; 25 fF at settings 2 and 3
 XSXN2 XN SW2B CN2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XCXN2 VDD CN2 VDD VDD sg13_lv_pmos w=2u l=0.8u ng=1
-
-* WIRE LOADS
-C_IN IN VSS 15f
-C_D2A D2A VSS 8f
-C_GA GA VSS 6f
-C_F F VSS 8f
-C_T T VSS 6f
-C_S2DP S2DP VSS 10f
-C_S2DN S2DN VSS 10f
 .ends

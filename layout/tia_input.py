@@ -5,91 +5,148 @@ import pya
 
 # DEVICES
 # Sizes are the schematic's (w in um for all units together). A device is drawn as `units` equal
-# parallel pieces, which LVS merges back. Nets are d g s b for MOS and 1 2 b for rppd. Dummies have
-# every terminal on their rail, so LVS drops them.
+# parallel pieces, which LVS merges back, or for a resistor in SERIES as a chain of equal bars joined
+# end to end on Metal1. Nets are d g s b for MOS and 1 2 b for rppd. Dummies have every terminal on
+# their rail, so LVS drops them.
 DEVICES = [
-    # name     kind    w      l      ng  units  nets
-    ("RIN",    "rppd", 2.0,   6.6,   1,  1,     "IN VSS VSS"),
-    ("MN1A",   "nmos", 60.0,  0.25,  12, 2,     "S2DP D2A IN VSS"),
-    ("MPD",    "pmos", 4.0,   0.5,   1,  1,     "IBP_TIA1 IBP_TIA1 VDD VDD"),
-    ("RTF",    "rppd", 0.5,   96.0,  1,  1,     "IBP_TIA1 TG VSS"),
-    ("CTF",    "pmos", 40.0,  25.0,  4,  4,     "VDD TG VDD VDD"),
-    ("MPT",    "pmos", 480.0, 0.5,   96, 4,     "T TG VDD VDD"),
-    ("MP2A",   "pmos", 200.0, 0.13,  40, 4,     "D2A IN T VDD"),
-    ("MP2B",   "pmos", 200.0, 0.13,  40, 4,     "D2B F T VDD"),
-    ("RA",     "rppd", 2.0,   2.25,  1,  2,     "D2A RPA VSS"),
-    ("MRA",    "nmos", 240.0, 0.25,  48, 2,     "RPA RPA VSS VSS"),
-    ("RB",     "rppd", 2.0,   2.25,  1,  2,     "D2B RPB VSS"),
-    ("MRB",    "nmos", 240.0, 0.25,  48, 2,     "RPB RPB VSS VSS"),
-    ("MN1B",   "nmos", 140.0, 0.25,  28, 2,     "S2DN D2B F VSS"),
-    ("MF",     "nmos", 140.0, 0.25,  28, 2,     "VDD D2A F VSS"),
-    ("RF",     "rppd", 4.0,   4.5,   1,  1,     "F VSS VSS"),
-    ("RLP",    "rppd", 4.0,   7.7,   1,  2,     "S2DP VDD VSS"),
-    ("RLN",    "rppd", 4.0,   7.7,   1,  2,     "S2DN VDD VSS"),
-    ("RG1P",   "rppd", 2.0,   2.0,   1,  1,     "S2DP G1P VSS"),
-    ("SW1",    "pmos", 10.0,  0.13,  2,  2,     "G1P SW1B G1N VDD"),
-    ("RG1N",   "rppd", 2.0,   2.0,   1,  1,     "S2DN G1N VSS"),
-    ("RG2P",   "rppd", 2.0,   0.8,   1,  1,     "S2DP G2P VSS"),
-    ("SW2",    "pmos", 20.0,  0.13,  4,  2,     "G2P SW2B G2N VDD"),
-    ("RG2N",   "rppd", 2.0,   0.8,   1,  1,     "S2DN G2N VSS"),
-    ("RG3P",   "rppd", 4.0,   0.75,  1,  1,     "S2DP G3P VSS"),
-    ("SW3",    "pmos", 40.0,  0.13,  8,  2,     "G3P SW3B G3N VDD"),
-    ("RG3N",   "rppd", 4.0,   0.75,  1,  1,     "S2DN G3N VSS"),
+    # name     kind    w      l      ng   units  nets
+    # input sink and common-gate device
+    ("RIN",    "rppd", 2.0,   23.6,  1,   1,     "VSS IN VSS"),
+    ("MN1A",   "nmos", 5.0,   0.13,  2,   1,     "S2DP GA IN VSS"),
+    ("RIN0",   "rppd", 2.0,   9.2,   1,   1,     "IN S0 VSS"),
+    ("SIN0",   "nmos", 10.0,  0.13,  2,   1,     "S0 SW3 VSS VSS"),
+    # regulation pair, its tail and the tail's mirror
+    ("MPD",    "pmos", 8.0,   0.2,   2,   1,     "IBP_TIA1 IBP_TIA1 VDD VDD"),
+    ("RTF",    "rppd", 0.5,   96.0,  1,   3,     "IBP_TIA1 TG VSS"),
+    ("CTF",    "pmos", 40.0,  25.0,  4,   4,     "VDD TG VDD VDD"),
+    ("MPT",    "pmos", 800.0, 0.2,   200, 8,     "T TG VDD VDD"),
+    ("MP2A",   "pmos", 160.0, 0.2,   32,  4,     "D2A IN T VDD"),
+    ("MP2B",   "pmos", 160.0, 0.2,   32,  4,     "D2B VREF T VDD"),
+    # pair reference
+    ("MPR",    "pmos", 1.9,   0.2,   1,   1,     "X X VDD VDD"),
+    ("RX",     "rppd", 0.5,   67.9,  1,   2,     "X VREFR VSS"),
+    ("RREF",   "rppd", 0.5,   53.3,  1,   2,     "VREFR VSS VSS"),
+    ("RRF",    "rppd", 0.5,   385.0, 1,   11,    "VREFR VREF VSS"),
+    ("CRF",    "pmos", 200.0, 1.0,   40,  4,     "VDD VREF VDD VDD"),
+    # mirror load and the setting-0 booster gain
+    ("MLB",    "nmos", 48.0,  0.6,   8,   2,     "D2B D2B VSS VSS"),
+    ("MLA",    "nmos", 48.0,  0.6,   8,   2,     "D2A D2B VSS VSS"),
+    ("RA0",    "rppd", 1.0,   7.7,   1,   1,     "D2A A0 VSS"),
+    ("SA0",    "nmos", 4.0,   0.13,  1,   1,     "A0 SW3 D2B VSS"),
+    # level shift
+    ("MPFS",   "pmos", 80.0,  0.2,   20,  2,     "GA TG VDD VDD"),
+    ("MFA",    "pmos", 64.0,  0.13,  16,  4,     "VSS D2A GA GA"),
+    # antiphase device and its setting-0 copies
+    ("MN1B",   "nmos", 56.0,  0.13,  8,   2,     "S2DN GB F VSS"),
+    ("MN1B0",  "nmos", 168.0, 0.13,  24,  4,     "B0 GB F VSS"),
+    ("SB0",    "pmos", 20.0,  0.13,  4,   1,     "S2DN SW3B B0 VDD"),
+    ("MF",     "nmos", 18.0,  0.13,  4,   2,     "VDD GA F VSS"),
+    ("RF",     "rppd", 4.0,   4.5,   1,   1,     "F VSS VSS"),
+    ("RF0",    "rppd", 4.0,   6.9,   1,   1,     "F SF0 VSS"),
+    ("SF0",    "nmos", 20.0,  0.13,  4,   1,     "SF0 SW3 VSS VSS"),
+    # antiphase bias
+    ("MPRB",   "pmos", 3.8,   0.2,   2,   2,     "DREP X VDD VDD"),
+    ("MRB",    "nmos", 24.5,  0.13,  3,   1,     "DREP DREP F VSS"),
+    ("RGB",    "rppd", 0.5,   385.0, 1,   11,    "DREP GB VSS"),
+    ("CGB",    "nmos", 40.0,  10.0,  4,   4,     "VSS GB VSS VSS"),
+    # output loads and gain segments
+    ("RLP",    "rppd", 2.0,   7.7,   1,   2,     "S2DP VDD VSS"),
+    ("RLN",    "rppd", 2.0,   7.7,   1,   2,     "S2DN VDD VSS"),
+    ("RG1P",   "rppd", 2.0,   4.0,   1,   1,     "S2DP G1P VSS"),
+    ("SW1",    "pmos", 5.0,   0.13,  1,   1,     "G1P SW1B G1N VDD"),
+    ("RG1N",   "rppd", 2.0,   4.0,   1,   1,     "S2DN G1N VSS"),
+    ("RG2P",   "rppd", 2.0,   1.6,   1,   1,     "S2DP G2P VSS"),
+    ("SW2",    "pmos", 10.0,  0.13,  2,   2,     "G2P SW2B G2N VDD"),
+    ("RG2N",   "rppd", 2.0,   1.6,   1,   1,     "S2DN G2N VSS"),
+    ("RG3P",   "rppd", 2.0,   0.75,  1,   1,     "S2DP G3P VSS"),
+    ("SW3",    "pmos", 20.0,  0.13,  4,   2,     "G3P SW3B G3N VDD"),
+    ("RG3N",   "rppd", 2.0,   0.75,  1,   1,     "S2DN G3N VSS"),
+    # peaking control
+    ("MXP",    "nmos", 4.0,   0.13,  2,   2,     "S2DP S2DN XP VSS"),
+    ("MXN",    "nmos", 4.0,   0.13,  2,   2,     "S2DN S2DP XN VSS"),
+    ("RXP",    "rppd", 0.5,   28.8,  1,   2,     "XP VSS VSS"),
+    ("RXN",    "rppd", 0.5,   28.8,  1,   2,     "XN VSS VSS"),
+    ("SXP1",   "nmos", 2.0,   0.13,  1,   1,     "XP SW1B CP1 VSS"),
+    ("CXP1",   "pmos", 2.0,   0.8,   1,   1,     "VDD CP1 VDD VDD"),
+    ("SXN1",   "nmos", 2.0,   0.13,  1,   1,     "XN SW1B CN1 VSS"),
+    ("CXN1",   "pmos", 2.0,   0.8,   1,   1,     "VDD CN1 VDD VDD"),
+    ("SXP2",   "nmos", 2.0,   0.13,  1,   1,     "XP SW2B CP2 VSS"),
+    ("CXP2",   "pmos", 2.0,   0.8,   1,   1,     "VDD CP2 VDD VDD"),
+    ("SXN2",   "nmos", 2.0,   0.13,  1,   1,     "XN SW2B CN2 VSS"),
+    ("CXN2",   "pmos", 2.0,   0.8,   1,   1,     "VDD CN2 VDD VDD"),
     # dummies
-    ("DPAIR",  "pmos", 20.0,  0.13,  4,  2,     "VDD VDD VDD VDD"),
-    ("DCORE",  "nmos", 20.0,  0.25,  4,  2,     "VSS VSS VSS VSS"),
-    ("DLOAD",  "nmos", 20.0,  0.25,  4,  2,     "VSS VSS VSS VSS"),
-    ("DRL",    "rppd", 4.0,   7.7,   1,  2,     "VSS VSS VSS"),
-    ("DRA",    "rppd", 2.0,   2.25,  1,  2,     "VSS VSS VSS"),
+    ("DPAIR",  "pmos", 10.0,  0.2,   2,   2,     "VDD VDD VDD VDD"),
+    ("DCORE",  "nmos", 14.0,  0.13,  2,   2,     "VSS VSS VSS VSS"),
+    ("DLOAD",  "nmos", 12.0,  0.6,   2,   2,     "VSS VSS VSS VSS"),
+    ("DRL",    "rppd", 2.0,   7.7,   1,   2,     "VSS VSS VSS"),
 ]
 
+# Long bars are cut into a chain of shorter ones, so that the rows stay low. Each cut adds two
+# contact heads, 70 Ohm at 0.5 um, under 1% of these values.
+SERIES = ("RTF", "RX", "RREF", "RRF", "RGB", "RXP", "RXN")
+
 # FLOOR PLAN
-# Rows from the bottom up, each centred on x = 0; a name takes one of its device's units.
+# Rows from the bottom up, each centred on x = 0; a name takes one of its device's units, and a
+# chain's units are placed side by side in order. A MOS row takes its gates to tracks below the
+# fingers and its sources and drains to tracks above them. Flipped rows are mirrored in y.
 # Matching, all about the axis x = 0:
-# - regulation pair MP2A/MP2B: ABBA ABBA, with dummies at both ends
-# - cross-coupled core: MN1B and MF, both on F, common-centroid around the two halves of MN1A,
-#   which is too small to match MN1B; dummies at both ends
-# - pair loads: MRA/MRB ABBA and RA/RB ABBA, each with dummies at the ends
+# - regulation pair MP2A/MP2B: ABBA ABBA in units of eight fingers, dummies at both ends
+# - mirror load MLA/MLB: ABBA, dummies at both ends
+# - MN1B and its replica MRB: same 0.13 um fingers side by side at the centre of the antiphase row,
+#   MRB between the two halves of MN1B, the setting-0 copies outside them
+# - MPR with MPRB: MPR between the two halves of MPRB
+# - tail MPT with its mirror MPD and the level-shift source MPFS: one row of 4 um fingers, MPD on the
+#   axis, MPFS in two halves beside it
 # - output loads RLP/RLN: PNNP with dummies at the ends
+# - peaking pair MXP/MXN: PNNP, its switches and capacitors mirrored, P side left
 # - gain segments and their switches: P halves left of the axis, N halves mirrored on the right
 ROWS = [
     ("ptap", "VSS"),
     ("res", "RG3P RG2P RG1P RG1N RG2N RG3N"),
-    ("mos", "SW3 SW2 SW1 SW1 SW2 SW3"),
+    ("mos", "CXP2 CXP1 SW3 SW2 SW1 SW2 SW3 CXN1 CXN2 SB0"),
     ("ntap", "VDD"),
-    ("res", "DRL RLP RLN RLN RLP DRL"),
+    ("res", "RXP RXP DRL RLP RLN RLN RLP DRL RXN RXN"),
     ("ptap", "VSS"),
-    ("mos", "DCORE MN1B MF MN1A MN1A MF MN1B DCORE"),
+    ("mos", "SXP2 SXP1 MXP MXN MXN MXP SXN1 SXN2"),
     ("ptap", "VSS"),
-    ("mos", "DLOAD MRA MRB MRB MRA DLOAD"),
+    ("mos", "DCORE MN1B0 MN1B0 MF MN1B MRB MN1B MF MN1B0 MN1B0 DCORE"),
     ("ptap", "VSS"),
-    ("res", "RIN DRA RA RB RB RA DRA RF"),
+    ("res", "RF0 RF RA0"),
+    ("ptap", "VSS"),
+    ("mos", "SF0 SIN0 DLOAD MLA MLB MLB MLA DLOAD SA0 MN1A"),
+    ("ptap", "VSS"),
+    ("mos", "MFA MFA MFA MFA"),
+    ("ntap", "GA"),
+    ("ptap", "VSS"),
+    ("res_flat", "RIN RIN0", "flip"),
     ("ntap", "VDD"),
     ("mos", "DPAIR MP2A MP2B MP2B MP2A MP2A MP2B MP2B MP2A DPAIR"),
-    ("mos", "MPT MPT MPD MPT MPT"),
     ("ntap", "VDD"),
-    ("mos", "CTF CTF CTF CTF"),
+    ("mos", "MPT MPT MPFS MPD MPFS MPT MPT"),
+    ("mos", "MPT MPT MPT MPT"),
     ("ntap", "VDD"),
-    ("res_flat", "RTF"),
+    ("mos", "CTF CTF"),
+    ("mos", "CTF CTF"),
+    ("ntap", "VDD"),
+    ("mos", "CRF CRF MPRB MPR MPRB CRF CRF"),
+    ("ntap", "VDD"),
+    ("res", "RTF RTF RTF RX RX RREF RREF " + "RRF " * 11 + "RGB " * 11),
+    ("ptap", "VSS"),
+    ("mos", "CGB CGB CGB CGB"),
     ("ptap", "VSS"),
 ]
 
-# Vertical Metal3 trunks: x of each net's trunk (two for the rails). Pairs of nets sit mirrored.
-TRUNKS = {
-    "VSS": (-46.0, 46.0), "VDD": (-42.0, 42.0),
-    "S2DP": -3.0, "S2DN": 3.0,
-    "D2A": -6.0, "D2B": 6.0,
-    "RPA": -9.0, "RPB": 9.0,
-    "IN": -12.0, "F": 12.0,
-    "T": 0.0,
-    "G1P": -15.0, "G1N": 15.0, "G2P": -18.0, "G2N": 18.0, "G3P": -21.0, "G3N": 21.0,
-    "SW1B": -30.0, "SW2B": -33.0, "SW3B": -36.0,
-    "TG": 30.0, "IBP_TIA1": 33.0,
-}
-# Matched nets: each row gives them tracks of equal, mirrored length, on the outside of its stacks.
-MATCHED = [("D2A", "D2B"), ("RPA", "RPB"), ("IN", "F"), ("S2DP", "S2DN"),
+# Tracks nearest the devices, in this order, with wider spacing around the nets that cost bandwidth
+# or noise. Matched nets sit side by side and get mirrored tracks of equal length.
+FIRST = ["IN", "GA", "D2A", "D2B", "S2DP", "S2DN", "F"]
+SENSITIVE = {"IN", "GA", "D2A", "S2DP", "S2DN", "F"}
+MATCHED = [("D2A", "D2B"), ("S2DP", "S2DN"), ("XP", "XN"), ("CP1", "CN1"), ("CP2", "CN2"),
            ("G1P", "G1N"), ("G2P", "G2N"), ("G3P", "G3N")]
-PORTS = "VDD VSS IN S2DP S2DN SW1B SW2B SW3B IBP_TIA1".split()
+
+# Vertical Metal3 trunks join a net's tracks across rows. Rails sit outside the rows, every other
+# trunk in the free slot nearest its landings, matched pairs mirrored.
+RAIL_TRUNKS = {"VSS": 5.0, "VDD": 2.0}     # um outside the widest row
+PORTS = "VDD VSS IN S2DP S2DN SW1B SW2B SW3B SW3 IBP_TIA1".split()
 OUTPUT = "build/gds/tia_input.gds"
 
 # RULES
@@ -106,7 +163,9 @@ PAD = 290                  # Metal1 under a Via1 on a 160 nm contact stripe
 TRACK = 500
 RAIL_TRACK = 1000
 TRACK_SPACE = 400
+WIDE_SPACE = 1000
 TRUNK = 800
+TRUNK_PITCH = 1600
 RAIL_TRUNK = 2000
 RAILS = ("VDD", "VSS")
 
@@ -178,9 +237,11 @@ def pcell(kind, parameters):
 
 devices = {}
 for name, kind, w, l, ng, units, nets in DEVICES:
+    series = name in SERIES
     if kind != "rppd" and ng % units:
         fail(f"{name}: {ng} fingers do not split into {units} units")
-    unit_w = round(w / units, 6)
+    unit_w = w if series else round(w / units, 6)
+    unit_l = round(l / units, 6) if series else l
 
     # the PCells draw broken devices without a word for these sizes
     finger_nm = round(1000 * w / ng)
@@ -188,26 +249,30 @@ for name, kind, w, l, ng, units, nets in DEVICES:
         fail(f"{name}: a {finger_nm} nm finger must be a multiple of 10 nm")
     if kind == "rppd" and unit_w < 0.5:
         fail(f"{name}: {unit_w} um units are under the 0.5 um of rppd")
+    if round(1000 * unit_l) % GRID:
+        fail(f"{name}: {unit_l} um bars are off the {GRID} nm grid")
 
     if kind == "rppd":
-        cell = pcell(kind, {"w": um(unit_w), "l": um(l), "b": "0"})
+        cell = pcell(kind, {"w": um(unit_w), "l": um(unit_l), "b": "0"})
     else:
         cell = pcell(kind, {"w": um(unit_w), "l": um(l), "ng": str(ng // units)})
-    devices[name] = {"kind": kind, "cell": cell, "nets": nets.split(), "unplaced": units}
+    devices[name] = {"kind": kind, "cell": cell, "nets": nets.split(), "units": units, "placed": 0,
+                     "series": series}
 
 
 # ROWS
 # Each row is built at y = 0: its instances, shapes, Via1 landings and the Metal2 tracks they land on.
 # A track runs from its outermost landing to its net's trunk.
 class Row:
-    def __init__(self, kind, names):
+    def __init__(self, kind, names, flip=""):
         self.kind = kind
         self.names = names.split()
+        self.flip = flip == "flip"
         self.instances = []       # (cell, x, rotation)
         self.shapes = []          # (layer, x0, y0, x1, y1)
         self.vias = []            # (x0, y0, x1, y1, enclosure)
         self.tracks = {}          # (net, y0, y1) -> [x0, x1] of its landings
-        self.well = False
+        self.well = None
 
     def add(self, name, x0, y0, x1, y1):
         self.shapes.append((name, x0, y0, x1, y1))
@@ -219,35 +284,34 @@ class Row:
         reach[0], reach[1] = min(reach[0], x0), max(reach[1], x1)
 
 
-def tracks_below(top_edge, nets):
-    bands = {}
-    for net in nets:
-        width = RAIL_TRACK if net in RAILS else TRACK
-        bands[net] = (top_edge - width, top_edge)
-        top_edge -= width + TRACK_SPACE
-    return bands
-
-
-def tracks_above(bottom_edge, nets):
-    bands = {}
-    for net in nets:
-        width = RAIL_TRACK if net in RAILS else TRACK
-        bands[net] = (bottom_edge, bottom_edge + width)
-        bottom_edge += width + TRACK_SPACE
-    return bands
-
-
 def unique(items):
     return list(dict.fromkeys(items))
 
 
 def stack_order(nets):
-    """Nets of a stack of tracks, each matched pair moved to its two ends."""
+    """Nets of a stack of tracks, the listed ones first, matched pairs side by side."""
     nets = unique(nets)
+    ordered = [net for net in FIRST if net in nets] + [net for net in nets if net not in FIRST]
     for first, second in MATCHED:
-        if first in nets and second in nets:
-            nets = [first] + [net for net in nets if net not in (first, second)] + [second]
-    return nets
+        if first in ordered and second in ordered:
+            ordered.remove(second)
+            ordered.insert(ordered.index(first) + 1, second)
+    return ordered
+
+
+def stack(edge, nets, direction):
+    """Bands of a stack of tracks from edge, going up (1) or down (-1)."""
+    bands = {}
+    for index, net in enumerate(nets):
+        width = RAIL_TRACK if net in RAILS else TRACK
+        if direction > 0:
+            bands[net] = (edge, edge + width)
+        else:
+            bands[net] = (edge - width, edge)
+        following = nets[index + 1] if index + 1 < len(nets) else None
+        space = WIDE_SPACE if {net, following} & SENSITIVE else TRACK_SPACE
+        edge += direction * (width + space)
+    return bands
 
 
 def mirror_matched(row, bands):
@@ -271,31 +335,42 @@ def place_units(widths):
 
 
 def take(name):
+    """The next unit of a device, with its nets: d g s b, or for a resistor bottom, top and body."""
+    if name not in devices:
+        fail(f"{name} is not in the device table")
     device = devices[name]
-    if device["unplaced"] == 0:
+    index = device["placed"]
+    if index == device["units"]:
         fail(f"{name}: more units placed than the table gives")
-    device["unplaced"] -= 1
-    return device
+    device["placed"] += 1
+    nets = list(device["nets"])
+    if device["series"]:
+        # unit k runs from node k to node k + 1, its ends swapped on odd units
+        nodes = [nets[0]] + [f"{name}_{k}" for k in range(1, device["units"])] + [nets[1]]
+        ends = [nodes[index], nodes[index + 1]]
+        nets = (ends if index % 2 == 0 else ends[::-1]) + nets[2:]
+    return {**device, "nets": nets, "index": index}
+
+
+def inner(net):
+    """A node inside a chain, joined on Metal1 to the neighbouring bar."""
+    return net.rsplit("_", 1)[0] in SERIES
 
 
 def build_mos(row):
     units = [take(name) for name in row.names]
     actives = [boxes(unit["cell"], "Activ")[0] for unit in units]
     lefts, row.extent = place_units([active.width() for active in actives])
-    row.well = units[0]["kind"] == "pmos"
-    finger = min(active.height() for active in actives)
+    wells = unique(unit["nets"][3] for unit in units if unit["kind"] == "pmos")
+    if len(wells) > 1 or (wells and len(wells) != len(unique(unit["kind"] for unit in units))):
+        fail(f"row {' '.join(row.names)}: mixes wells or NMOS and PMOS")
+    row.well = wells[0] if wells else None
+    tallest = max(active.height() for active in actives)
 
-    # source and drain tracks over the active area
-    diffusion_nets = stack_order(net for unit in units for net in (unit["nets"][2], unit["nets"][0]))
-    count = len(diffusion_nets)
-    height = (finger - 200 - TRACK_SPACE * (count - 1)) // count // GRID * GRID
-    if height < VIA + 2 * VIA_ENCLOSURE:
-        fail(f"row {' '.join(row.names)}: {count} tracks do not fit on {finger} nm fingers")
-    diffusion_band = {net: (100 + i * (height + TRACK_SPACE), 100 + i * (height + TRACK_SPACE) + height)
-                      for i, net in enumerate(diffusion_nets)}
-
-    # gate tracks below the gate straps
-    gate_band = tracks_below(-965, stack_order(unit["nets"][1] for unit in units))
+    # source and drain tracks above the fingers, gate tracks below the gate straps
+    diffusion_band = stack(tallest + 400, stack_order(net for unit in units for net in
+                                                      (unit["nets"][0], unit["nets"][2])), 1)
+    gate_band = stack(-965, stack_order(unit["nets"][1] for unit in units), -1)
 
     for unit, active, left in zip(units, actives, lefts):
         cell = unit["cell"]
@@ -303,12 +378,13 @@ def build_mos(row):
         row.instances.append((cell, dx, 0))
         drain, gate, source, _ = unit["nets"]
 
-        # stripes alternate source and drain
+        # stripes alternate source and drain, each carried up on Metal1 to its track
         stripes = [box for box in boxes(cell, "Metal1") if box.bottom >= active.bottom]
         for index, stripe in enumerate(stripes):
             net = source if index % 2 == 0 else drain
             centre = dx + stripe.center().x
             y0, y1 = diffusion_band[net]
+            row.add("Metal1", dx + stripe.left, stripe.top, dx + stripe.right, y1)
             row.add("Metal1", centre - PAD // 2, y0, centre + PAD // 2, y1)
             row.land(net, (y0, y1), centre - PAD // 2, centre + PAD // 2)
 
@@ -334,7 +410,8 @@ def build_mos(row):
     mirror_matched(row, gate_band)
 
     bottom = min(y0 for y0, _ in gate_band.values())
-    row.band = (bottom - 300, snap(max(active.height() for active in actives) + 480))
+    top_edge = max(y1 for _, y1 in diffusion_band.values())
+    row.band = (bottom - 300, top_edge + 300)
 
 
 def build_res(row, flat=False):
@@ -350,14 +427,15 @@ def build_res(row, flat=False):
         spans.append(extent)
     lefts, row.extent = place_units([span.width() for span in spans])
 
-    # first pins to tracks below, second pins above (flat: both below)
-    first_nets = stack_order(unit["nets"][0] for unit in units)
-    second_nets = stack_order(unit["nets"][1] for unit in units)
+    # first pins to tracks below, second pins above (flat: both below); chain nodes stay on Metal1
+    first_nets = stack_order(unit["nets"][0] for unit in units if not inner(unit["nets"][0]))
+    second_nets = stack_order(unit["nets"][1] for unit in units if not inner(unit["nets"][1]))
     if flat:
         first_nets, second_nets = stack_order(first_nets + second_nets), []
-    below = tracks_below(min(span.bottom for span in spans) - 500, first_nets)
-    above = tracks_above(max(span.top for span in spans) + 500, second_nets)
+    below = stack(min(span.bottom for span in spans) - 500, first_nets, -1)
+    above = stack(max(span.top for span in spans) + 500, second_nets, 1)
 
+    heads = {}
     for unit, span, left in zip(units, spans, lefts):
         dx = left - span.left
         row.instances.append((unit["cell"], dx, rotation))
@@ -365,6 +443,9 @@ def build_res(row, flat=False):
         bars.sort(key=lambda box: box.left if flat else box.bottom)
         for pin, bar in enumerate(bars):
             net = unit["nets"][pin]
+            if inner(net):
+                heads.setdefault(net, []).append((unit["index"], bar))
+                continue
             if flat or pin == 0:
                 y0, y1 = below[net]
                 row.add("Metal1", bar.left, bar.bottom, bar.right, y0)
@@ -375,7 +456,14 @@ def build_res(row, flat=False):
     mirror_matched(row, below)
     mirror_matched(row, above)
 
-    bands = list(below.values()) + list(above.values())
+    # chain links between neighbouring bars
+    for net, ends in heads.items():
+        (first, left_bar), (second, right_bar) = sorted(ends, key=lambda end: end[1].left)
+        if len(ends) != 2 or abs(first - second) != 1 or right_bar.left - left_bar.right > UNIT_GAP + 500:
+            fail(f"chain node {net} does not join two neighbouring bars")
+        row.add("Metal1", left_bar.left, left_bar.bottom, right_bar.right, left_bar.top)
+
+    bands = list(below.values()) + list(above.values()) + [(span.bottom, span.top) for span in spans]
     row.band = (min(y0 for y0, _ in bands) - 300, max(y1 for _, y1 in bands) + 300)
 
 
@@ -388,81 +476,144 @@ def build_tap(row, width):
     row.land(row.names[0], (metal.bottom, metal.top), metal.left, metal.right, enclosure=VIA_ENCLOSURE)
     row.extent = (left, left + width)
     row.band = (-500, 1500)
-    row.well = row.kind == "ntap"
+    row.well = row.names[0] if row.kind == "ntap" else None
 
 
-rows = [Row(kind, names) for kind, names in ROWS]
+rows = [Row(*entry) for entry in ROWS]
 for row in rows:
     if row.kind == "mos":
         build_mos(row)
     elif row.kind in ("res", "res_flat"):
         build_res(row, flat=row.kind == "res_flat")
 for name, device in devices.items():
-    if device["unplaced"]:
-        fail(f"{name}: {device['unplaced']} units not placed")
+    if device["placed"] != device["units"]:
+        fail(f"{name}: {device['units'] - device['placed']} units not placed")
 
-# taps span the widest row
+# rail taps span the widest row, a well of its own only the row below it
 span = max(max(-row.extent[0], row.extent[1]) for row in rows if row.kind not in ("ptap", "ntap"))
-for row in rows:
+for index, row in enumerate(rows):
     if row.kind in ("ptap", "ntap"):
-        build_tap(row, snap(2 * span + 2000))
+        if row.names[0] in RAILS:
+            build_tap(row, snap(2 * span + 2000))
+        else:
+            neighbour = rows[index - 1]
+            build_tap(row, snap(2 * max(-neighbour.extent[0], neighbour.extent[1])))
 
 # STACK
 # Rows go up from y = 0, ROW_GAP apart.
 y = 0
 tracks = []                       # (net, y0, y1, x0, x1) in the top cell
 for row in rows:
+    if row.flip:
+        row.band = (-row.band[1], -row.band[0])
     offset = y - row.band[0]
-    row.offset = offset
+    place = pya.Trans(0, row.flip, 0, offset)
     for cell, dx, rotation in row.instances:
-        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, False, dx, offset)))
+        top.insert(pya.CellInstArray(cell.cell_index(), place * pya.Trans(rotation, False, dx, 0)))
     for name, x0, y0, x1, y1 in row.shapes:
-        rect(name, x0, y0 + offset, x1, y1 + offset)
+        box = pya.Box(x0, y0, x1, y1).transformed(place)
+        rect(name, box.left, box.bottom, box.right, box.top)
     for x0, y0, x1, y1, enclosure in row.vias:
-        vias("Via1", x0, y0 + offset, x1, y1 + offset, enclosure)
+        box = pya.Box(x0, y0, x1, y1).transformed(place)
+        vias("Via1", box.left, box.bottom, box.right, box.top, enclosure)
     for (net, y0, y1), (x0, x1) in row.tracks.items():
-        tracks.append((net, y0 + offset, y1 + offset, x0, x1))
-    y = row.band[1] + offset + ROW_GAP
+        box = pya.Box(x0, y0, x1, y1).transformed(place)
+        tracks.append((net, box.bottom, box.top, x0, x1))
+    row.offset = offset
+    row.band = (row.band[0] + offset, row.band[1] + offset)
+    y = row.band[1] + ROW_GAP
 
 # WELLS
-# One NWell over each run of adjacent well rows, as wide as the widest of them.
+# One NWell over each run of adjacent rows on the same well net, as wide as the widest of them.
 group = []
 for row in rows + [None]:
-    if row is not None and row.well:
+    if row is not None and row.well and (not group or group[0].well == row.well):
         group.append(row)
         continue
     if group:
         left = min(member.extent[0] for member in group) - 600
         right = max(member.extent[1] for member in group) + 600
-        rect("NWell", left, group[0].band[0] + group[0].offset, right, group[-1].band[1] + group[-1].offset)
-        group = []
+        rect("NWell", left, group[0].band[0], right, group[-1].band[1])
+        if not any(member.kind == "ntap" for member in group):
+            fail(f"the {group[0].well} well at y = {group[0].band[0] / 1000:.1f} um has no tap")
+    group = [row] if row is not None and row.well else []
 
-# TRACKS AND TRUNKS
+# TRUNKS
+# Slots are TRUNK_PITCH apart; a slot holds trunks of several nets where their heights do not meet.
 trunks = {}
-for net, positions in TRUNKS.items():
-    width = RAIL_TRUNK if net in RAILS else TRUNK
-    positions = positions if isinstance(positions, tuple) else (positions,)
-    trunks[net] = [(round(x * 1000) - width // 2, round(x * 1000) + width // 2) for x in positions]
-for net in unique(track[0] for track in tracks):
-    if net not in trunks and sum(track[0] == net for track in tracks) > 1:
-        fail(f"net {net} has tracks in several rows but no trunk")
+spans = {}
+for net, y0, y1, x0, x1 in tracks:
+    low, high, weight, count = spans.get(net, (y0, y1, 0, 0))
+    spans[net] = (min(low, y0), max(high, y1), weight + x0 + x1, count + 2)
+for net in spans:
+    low, high, weight, count = spans[net]
+    spans[net] = (low, max(high, low + 3000), weight / count)
 
+edge = span + 1000
+for net, outside in RAIL_TRUNKS.items():
+    x = edge + round(outside * 1000)
+    trunks[net] = [(-x - RAIL_TRUNK // 2, -x + RAIL_TRUNK // 2), (x - RAIL_TRUNK // 2, x + RAIL_TRUNK // 2)]
+
+taken = {}                        # slot -> [(low, high)]
+
+
+def free(slot, net):
+    low, high, _ = spans[net]
+    return abs(slot) * TRUNK_PITCH + TRUNK < edge and all(
+        high + 1000 < other_low or other_high + 1000 < low for other_low, other_high in taken.get(slot, []))
+
+
+def claim(slot, net):
+    taken.setdefault(slot, []).append(spans[net][:2])
+    x = slot * TRUNK_PITCH
+    trunks[net] = [(x - TRUNK // 2, x + TRUNK // 2)]
+
+
+partner = {first: second for first, second in MATCHED}
+partner.update({second: first for first, second in MATCHED})
+needed = [net for net in spans if net not in trunks
+          and (net in PORTS or sum(track[0] == net for track in tracks) > 1)]
+needed.sort(key=lambda net: (net not in FIRST and net not in partner, spans[net][0] - spans[net][1]))
+for net in needed:
+    if net in trunks:
+        continue
+    if net in partner and partner[net] in spans:
+        other = partner[net]
+        want = round(abs(spans[net][2] - spans[other][2]) / 2 / TRUNK_PITCH)
+        sign = 1 if spans[net][2] >= spans[other][2] else -1
+        for step in range(200):
+            slot = max(1, want + (step + 1) // 2 * (1 if step % 2 else -1))
+            if free(sign * slot, net) and free(-sign * slot, other):
+                claim(sign * slot, net)
+                claim(-sign * slot, other)
+                break
+        else:
+            fail(f"no mirrored trunk slots for {net} and {other}")
+        continue
+    want = round(spans[net][2] / TRUNK_PITCH)
+    for step in range(400):
+        slot = want + (step + 1) // 2 * (1 if step % 2 else -1)
+        if free(slot, net):
+            claim(slot, net)
+            break
+    else:
+        fail(f"no trunk slot for {net}")
+
+# TRACKS
 for net, y0, y1, x0, x1 in tracks:
     edges = [x for trunk in trunks.get(net, []) for x in trunk]
     rect("Metal2", min([x0] + edges), y0, max([x1] + edges), y1)
     for left, right in trunks.get(net, []):
         vias("Via2", left, y0, right, y1)
 
-for net, spans in trunks.items():
-    low = min(y0 for name, y0, _, _, _ in tracks if name == net)
-    high = max(y1 for name, _, y1, _, _ in tracks if name == net)
-    high = max(high, low + 3000)
-    for left, right in spans:
+for net, pieces in trunks.items():
+    low, high, _ = spans[net]
+    for left, right in pieces:
         rect("Metal3", left, low, right, high)
 
     # port label on Metal3 at the top of the first trunk
     if net in PORTS:
-        left, right = spans[0]
+        left, right = pieces[0]
         rect("Metal3.pin", left, high - 1000, right, high)
         top.shapes(layer["Metal3.pin"]).insert(pya.Text(net, pya.Trans((left + right) // 2, high - 500)))
 missing = [net for net in PORTS if net not in trunks]
