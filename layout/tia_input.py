@@ -102,27 +102,26 @@ SERIES = ("RTF", "RX", "RREF", "RRF", "RGB", "RXP", "RXN")
 # - gain segments and their switches: P halves left of the axis, N halves mirrored on the right
 ROWS = [
     ("ptap", "VSS"),
-    ("res", "RG3P RG2P RG1P RG1N RG2N RG3N"),
+    ("res", "RXP RXP DRL RLP RLN RG3P RG2P RG1P RG1N RG2N RG3N RLN RLP DRL RXN RXN"),
     ("mos", "CXP2 CXP1 SW3 SW2 SW1 SW2 SW3 CXN1 CXN2 SB0"),
     ("ntap", "VDD"),
-    ("res", "RXP RXP DRL RLP RLN RLN RLP DRL RXN RXN"),
-    ("ptap", "VSS"),
     ("mos", "SXP2 SXP1 MXP MXN MXN MXP SXN1 SXN2"),
     ("ptap", "VSS"),
-    ("mos", "DCORE MN1B0 MN1B0 MF MN1B MRB MN1B MF MN1B0 MN1B0 DCORE"),
+    ("mos", "SF0 DCORE MN1B0 MN1B0 MN1B MRB MN1B MN1B0 MN1B0 DCORE"),
     ("ptap", "VSS"),
-    ("res", "RF0 RF RA0"),
-    ("ptap", "VSS"),
-    ("mos", "SF0 SIN0 DLOAD MLA MLB MLB MLA DLOAD SA0 MN1A"),
+    ("mos", "SIN0 MF MN1A MF"),
+    ("res_flat", "RF0 RF RIN RIN0"),
+    ("ntap", "VDD"),
+    ("mos", "DPAIR MP2A MP2B MP2B MP2A MP2A MP2B MP2B MP2A DPAIR"),
+    ("ntap", "VDD"),
     ("ptap", "VSS"),
     ("mos", "MFA MFA MFA MFA"),
     ("ntap", "GA"),
     ("ptap", "VSS"),
-    ("res_flat", "RIN RIN0", "flip"),
-    ("ntap", "VDD"),
-    ("mos", "DPAIR MP2A MP2B MP2B MP2A MP2A MP2B MP2B MP2A DPAIR"),
-    ("ntap", "VDD"),
-    ("mos", "MPT MPT MPFS MPD MPFS MPT MPT"),
+    ("mos", "DLOAD MLA MLB MLB MLA DLOAD SA0"),
+    ("res", "RA0"),
+    ("ptap", "VSS"),
+    ("mos", "MPT MPT MPFS MPD MPFS MPT MPT", "flip"),
     ("mos", "MPT MPT MPT MPT"),
     ("ntap", "VDD"),
     ("mos", "CTF CTF"),
@@ -540,6 +539,7 @@ for row in rows + [None]:
 
 # TRUNKS
 # Slots are TRUNK_PITCH apart; a slot holds trunks of several nets where their heights do not meet.
+# Matched trunks run over the same height.
 trunks = {}
 spans = {}
 for net, y0, y1, x0, x1 in tracks:
@@ -548,6 +548,11 @@ for net, y0, y1, x0, x1 in tracks:
 for net in spans:
     low, high, weight, count = spans[net]
     spans[net] = (low, max(high, low + 3000), weight / count)
+for first, second in MATCHED:
+    if first in spans and second in spans:
+        low = min(spans[first][0], spans[second][0])
+        high = max(spans[first][1], spans[second][1])
+        spans[first], spans[second] = (low, high, spans[first][2]), (low, high, spans[second][2])
 
 edge = span + 1000
 for net, outside in RAIL_TRUNKS.items():
