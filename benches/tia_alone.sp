@@ -1,16 +1,18 @@
 tia_input alone: S2D transimpedance at 100 MHz, setting 3
 Vdd vdd 0 {vdd}
-xdut vdd 0 in s2dp s2dn sw1b sw2b sw3b ibp tia_input
+xdut vdd 0 in s2dp s2dn sw1b sw2b sw3b sw3 ibp tia_input
 
 * BIAS
 Ibias ibp 0 dc 20u ; the bias block's IBP_TIA1 sink, five copies of its 4 uA reference
 
 * GAIN CONTROLS
-* At setting 3 the decoder holds SW1B, SW2B and SW3B high and every segment is open.
+* At setting 3 the decoder holds SW1B, SW2B and SW3B high and SW3 low, so every segment is open and
+* the setting-0 devices are off.
 Vsw sws 0 {vdd}
 Rsw1 sws sw1b 100
 Rsw2 sws sw2b 100
 Rsw3 sws sw3b 100
+Rsw3n sw3 0 100
 
 * PHOTODIODE
 Ipd pd 0 dc 0 ac 1
