@@ -50,22 +50,22 @@ DEVICES = [
     ("RGB",    "rppd", 0.5,   385.0, 1,   11,    "DREP GB VSS"),
     ("CGB",    "nmos", 40.0,  10.0,  4,   4,     "VSS GB VSS VSS"),
     # output loads and gain segments
-    ("RLP",    "rppd", 2.0,   7.7,   1,   2,     "S2DP VDD VSS"),
-    ("RLN",    "rppd", 2.0,   7.7,   1,   2,     "S2DN VDD VSS"),
-    ("RG1P",   "rppd", 2.0,   4.0,   1,   1,     "S2DP G1P VSS"),
+    ("RLP",    "rppd", 2.0,   7.7,   1,   2,     "VDD S2DP VSS"),
+    ("RLN",    "rppd", 2.0,   7.7,   1,   2,     "VDD S2DN VSS"),
+    ("RG1P",   "rppd", 2.0,   4.0,   1,   1,     "G1P S2DP VSS"),
     ("SW1",    "pmos", 5.0,   0.13,  1,   1,     "G1P SW1B G1N VDD"),
-    ("RG1N",   "rppd", 2.0,   4.0,   1,   1,     "S2DN G1N VSS"),
-    ("RG2P",   "rppd", 2.0,   1.6,   1,   1,     "S2DP G2P VSS"),
+    ("RG1N",   "rppd", 2.0,   4.0,   1,   1,     "G1N S2DN VSS"),
+    ("RG2P",   "rppd", 2.0,   1.6,   1,   1,     "G2P S2DP VSS"),
     ("SW2",    "pmos", 10.0,  0.13,  2,   2,     "G2P SW2B G2N VDD"),
-    ("RG2N",   "rppd", 2.0,   1.6,   1,   1,     "S2DN G2N VSS"),
-    ("RG3P",   "rppd", 2.0,   0.75,  1,   1,     "S2DP G3P VSS"),
+    ("RG2N",   "rppd", 2.0,   1.6,   1,   1,     "G2N S2DN VSS"),
+    ("RG3P",   "rppd", 2.0,   0.75,  1,   1,     "G3P S2DP VSS"),
     ("SW3",    "pmos", 20.0,  0.13,  4,   2,     "G3P SW3B G3N VDD"),
-    ("RG3N",   "rppd", 2.0,   0.75,  1,   1,     "S2DN G3N VSS"),
+    ("RG3N",   "rppd", 2.0,   0.75,  1,   1,     "G3N S2DN VSS"),
     # peaking control
     ("MXP",    "nmos", 4.0,   0.13,  2,   2,     "S2DP S2DN XP VSS"),
     ("MXN",    "nmos", 4.0,   0.13,  2,   2,     "S2DN S2DP XN VSS"),
-    ("RXP",    "rppd", 0.5,   28.8,  1,   2,     "XP VSS VSS"),
-    ("RXN",    "rppd", 0.5,   28.8,  1,   2,     "XN VSS VSS"),
+    ("RXP",    "rppd", 0.5,   28.8,  1,   1,     "XP VSS VSS"),
+    ("RXN",    "rppd", 0.5,   28.8,  1,   1,     "VSS XN VSS"),
     ("SXP1",   "nmos", 2.0,   0.13,  1,   1,     "XP SW1B CP1 VSS"),
     ("CXP1",   "pmos", 2.0,   0.8,   1,   1,     "VDD CP1 VDD VDD"),
     ("SXN1",   "nmos", 2.0,   0.13,  1,   1,     "XN SW1B CN1 VSS"),
@@ -83,7 +83,7 @@ DEVICES = [
 
 # Long bars are cut into a chain of shorter ones, so that the rows stay low. Each cut adds two
 # contact heads, 70 Ohm at 0.5 um, under 1% of these values.
-SERIES = ("RTF", "RX", "RREF", "RRF", "RGB", "RXP", "RXN")
+SERIES = ("RTF", "RX", "RREF", "RRF", "RGB")
 
 # FLOOR PLAN
 # Rows from the bottom up, each centred on x = 0; a name takes one of its device's units, and a
@@ -97,14 +97,16 @@ SERIES = ("RTF", "RX", "RREF", "RRF", "RGB", "RXP", "RXN")
 # - MPR with MPRB: MPR between the two halves of MPRB
 # - tail MPT with its mirror MPD and the level-shift source MPFS: one row of 4 um fingers, MPD on the
 #   axis, MPFS in two halves beside it
-# - output loads RLP/RLN: PNNP with dummies at the ends
+# - output loads RLP/RLN: PN left and NP right of the gain segments, dummies at the ends
 # - peaking pair MXP/MXN: PNNP, its switches and capacitors mirrored, P side left
 # - gain segments and their switches: P halves left of the axis, N halves mirrored on the right
 ROWS = [
     ("ptap", "VSS"),
-    ("res", "RXP RXP DRL RLP RLN RG3P RG2P RG1P RG1N RG2N RG3N RLN RLP DRL RXN RXN"),
     ("mos", "CXP2 CXP1 SW3 SW2 SW1 SW2 SW3 CXN1 CXN2 SB0"),
     ("ntap", "VDD"),
+    ("res", "DRL RLP RLN RG3P RG2P RG1P RG1N RG2N RG3N RLN RLP DRL"),
+    ("ptap", "VSS"),
+    ("res_flat", "RXP RXN"),
     ("mos", "SXP2 SXP1 MXP MXN MXN MXP SXN1 SXN2"),
     ("ptap", "VSS"),
     ("mos", "SF0 DCORE MN1B0 MN1B0 MN1B MRB MN1B MN1B0 MN1B0 DCORE"),
@@ -143,7 +145,8 @@ MATCHED = [("D2A", "D2B"), ("S2DP", "S2DN"), ("XP", "XN"), ("CP1", "CN1"), ("CP2
            ("G1P", "G1N"), ("G2P", "G2N"), ("G3P", "G3N")]
 
 # Vertical Metal3 trunks join a net's tracks across rows. Rails sit outside the rows, every other
-# trunk in the free slot nearest its landings, matched pairs mirrored.
+# trunk in the free slot nearest its landings, matched pairs mirrored. Neighbouring trunks couple
+# about 50 aF/um at the slot pitch, so the sensitive ones keep two slots clear on either side.
 RAIL_TRUNKS = {"VSS": 5.0, "VDD": 2.0}     # um outside the widest row
 PORTS = "VDD VSS IN S2DP S2DN SW1B SW2B SW3B SW3 IBP_TIA1".split()
 OUTPUT = "build/gds/tia_input.gds"
@@ -165,6 +168,7 @@ TRACK_SPACE = 400
 WIDE_SPACE = 1000
 TRUNK = 800
 TRUNK_PITCH = 1600
+GUARD = 2                  # slots kept clear beside a sensitive trunk
 RAIL_TRUNK = 2000
 RAILS = ("VDD", "VSS")
 
@@ -309,6 +313,8 @@ def stack(edge, nets, direction):
             bands[net] = (edge - width, edge)
         following = nets[index + 1] if index + 1 < len(nets) else None
         space = WIDE_SPACE if {net, following} & SENSITIVE else TRACK_SPACE
+        if (net, following) in MATCHED and {net, following} & SENSITIVE:
+            space = 2 * WIDE_SPACE
         edge += direction * (width + space)
     return bands
 
@@ -333,7 +339,7 @@ def place_units(widths):
     return lefts, (lefts[0], x - UNIT_GAP)
 
 
-def take(name):
+def take(name, flat=False):
     """The next unit of a device, with its nets: d g s b, or for a resistor bottom, top and body."""
     if name not in devices:
         fail(f"{name} is not in the device table")
@@ -344,10 +350,10 @@ def take(name):
     device["placed"] += 1
     nets = list(device["nets"])
     if device["series"]:
-        # unit k runs from node k to node k + 1, its ends swapped on odd units
+        # unit k runs from node k to node k + 1, its ends swapped on odd units of a standing row
         nodes = [nets[0]] + [f"{name}_{k}" for k in range(1, device["units"])] + [nets[1]]
         ends = [nodes[index], nodes[index + 1]]
-        nets = (ends if index % 2 == 0 else ends[::-1]) + nets[2:]
+        nets = (ends if flat or index % 2 == 0 else ends[::-1]) + nets[2:]
     return {**device, "nets": nets, "index": index}
 
 
@@ -414,7 +420,7 @@ def build_mos(row):
 
 
 def build_res(row, flat=False):
-    units = [take(name) for name in row.names]
+    units = [take(name, flat) for name in row.names]
     # rppd bodies run along y; a flat row turns them by 90 degrees
     rotation = 1 if flat else 0
     turn = pya.Trans(rotation, False, 0, 0)
@@ -559,17 +565,24 @@ for net, outside in RAIL_TRUNKS.items():
     x = edge + round(outside * 1000)
     trunks[net] = [(-x - RAIL_TRUNK // 2, -x + RAIL_TRUNK // 2), (x - RAIL_TRUNK // 2, x + RAIL_TRUNK // 2)]
 
-taken = {}                        # slot -> [(low, high)]
+taken = {}                        # slot -> [(low, high, sensitive)]
 
 
 def free(slot, net):
+    """The slot is empty over the net's height, and so are its GUARD neighbours where either net is sensitive."""
     low, high, _ = spans[net]
-    return abs(slot) * TRUNK_PITCH + TRUNK < edge and all(
-        high + 1000 < other_low or other_high + 1000 < low for other_low, other_high in taken.get(slot, []))
+    if abs(slot) * TRUNK_PITCH + TRUNK >= edge:
+        return False
+    for near in range(slot - GUARD, slot + GUARD + 1):
+        for other_low, other_high, sensitive in taken.get(near, []):
+            meet = not (high + 1000 < other_low or other_high + 1000 < low)
+            if meet and (near == slot or sensitive or net in SENSITIVE):
+                return False
+    return True
 
 
 def claim(slot, net):
-    taken.setdefault(slot, []).append(spans[net][:2])
+    taken.setdefault(slot, []).append((*spans[net][:2], net in SENSITIVE))
     x = slot * TRUNK_PITCH
     trunks[net] = [(x - TRUNK // 2, x + TRUNK // 2)]
 
