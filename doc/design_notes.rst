@@ -206,83 +206,154 @@ Layout
 
 The input stage is drawn by ``layout/tia_input.py``, a KLayout script run in batch by ``make layout``.
 It places the kit's nmos, pmos, rppd, ptap1 and ntap1 PCells from a device table, in rows centred on one
-vertical axis. Metal1 stubs take each gate strap and resistor end to a Metal2 track of its row, sources
-and drains land on Metal2 tracks laid over the fingers, and Metal3 trunks join the tracks of one net
-across the rows. Each device is drawn as equal parallel units, which LVS merges back. Redrawing the
-reworked stage means editing the device table, the rows and the trunk positions.
+vertical axis. Each device is drawn as equal parallel units, which LVS merges back, and the long rppd
+bars as chains of equal bars joined end to end on Metal1, which LVS merges in series. A MOS row carries
+its sources and drains on Metal1 up to Metal2 tracks above the fingers and its gates down to tracks below
+the gate straps, so no Metal2 lies over the fingers. Metal3 trunks join the tracks of one net across the
+rows.
 
-The cell is 108.9 um wide and 137.8 um tall (15,010 um2). ``signoff run signoff/tia_input.toml`` passes
-DRC, LVS, extraction (878 fF of wiring), the layout fault and the stage-alone row at tt, ss_cold and
-ff_hot. The stage alone gives 59.5 dBOhm at tt, 60.8 at ss_cold and 58.4 at ff_hot against the 56 dBOhm
-that the receiver's 60 dBOhm leaves for it.
+The cell is 92.9 um wide and 347.5 um tall (32,264 um2). ``signoff run signoff/tia_input.toml`` passes
+DRC, LVS, extraction (1,306 fF of wiring), the layout fault and the stage-alone row, which gives
+65.9 dBOhm at tt, 66.4 at ss_cold and 65.3 at ff_hot against 56 dBOhm.
 
 Floor plan, from the bottom up:
 
-====  ===========================================  ==================================================
-Row   Devices                                      Arrangement
-====  ===========================================  ==================================================
-1     gain segments RG1P to RG3N                   P halves left of the axis, N halves mirrored
-2     switches SW1 to SW3, in an NWell             each switch in two halves, mirrored
-3     output loads RLP, RLN                        dummy, P N N P, dummy
-4     MN1B, MF, MN1A                               dummy, B F A A F B, dummy
-5     pair loads MRA, MRB                          dummy, A B B A, dummy
-6     RIN, RA, RB, RF                              RIN, dummy, A B B A, dummy, RF
-7     regulation pair MP2A, MP2B                   dummy, ABBA ABBA, dummy
-8     tail MPT and its mirror MPD                  MPT in four units, MPD on the axis
-9     filter capacitor CTF                         four units
-10    filter resistor RTF                          one 96 um bar laid flat
-====  ===========================================  ==================================================
+====  ===============================================  ==============================================
+Row   Devices                                          Arrangement
+====  ===============================================  ==============================================
+1     switches SW1 to SW3, capacitors CXP1 to CXN2,    P side left, N side mirrored, SB0 at the right
+      SB0, in an NWell
+2     output loads RLP, RLN and gain segments          dummy, P N, segments P then N, N P, dummy
+3     peaking resistors RXP, RXN                       laid flat, mirrored
+4     peaking pair MXP, MXN and its switches           SXP2 SXP1, P N N P, SXN1 SXN2
+5     MN1B, its replica MRB, MN1B0, SF0                MN1B0, MN1B, MRB, MN1B, MN1B0, dummies
+6     MN1A, MF, SIN0                                   MN1A between the two halves of MF
+7     RF0, RF, RIN, RIN0                               laid flat, the IN ends of RIN and RIN0 meet
+8     regulation pair MP2A, MP2B                       dummy, ABBA ABBA, dummy
+9     level-shift follower MFA                         its own NWell on GA, with its tap
+10    mirror load MLA, MLB, SA0, then RA0              dummy, ABBA, dummy
+11    tail MPT, its mirror MPD, the source MPFS        two rows, MPD on the axis, MPFS beside it
+12    filter capacitor CTF                             two rows of two
+13    CRF, MPR and MPRB                                MPR between the halves of MPRB
+14    RTF, RX, RREF, RRF, RGB                          chains of bars of 32 to 35 um
+15    CGB                                              four units
+====  ===============================================  ==============================================
 
-Substrate ties run between the NMOS and resistor rows and NWell ties beside the PMOS rows, so no P+
-active lies more than 20 um from a tie (LU.a). VDD and VSS each have a 2 um trunk on either side.
+IN, GA and D2A sit in rows 6 to 10 round the regulation pair. IN runs from the pair's gate track down to
+RIN and MN1A, the pair's drains go up to MFA's gate and the mirror load, and GA crosses the pair from
+MN1A and MF to MFA and MPFS. The bias rows, whose nets are slow, sit at the top. Substrate ties run
+between the rows and NWell ties beside the PMOS rows, so no P+ active lies more than 20 um from a tie
+(LU.a). VDD and VSS each have a 2 um trunk on either side.
 
 We matched as follows:
 
-- The regulation pair is common-centroid in units of ten fingers, with dummies at both ends.
-- MN1B and MF, which share F, are common-centroid around the two halves of MN1A. MN1A is less than half
-  as wide as MN1B, so the two halves of the core cannot be matched device for device.
-- The pair loads MRA/MRB and RA/RB are common-centroid with dummies, and so are the output loads.
-- Each matched pair of nets (D2A/D2B, RPA/RPB, IN/F, S2DP/S2DN, G1P/G1N to G3P/G3N) gets trunks
-  mirrored about the axis and, in every row, tracks of equal length, at the two ends of each stack of
-  tracks.
+- The regulation pair is common-centroid in units of eight fingers, with dummies at both ends.
+- The mirror load MLA/MLB is common-centroid with dummies.
+- MN1B and its replica MRB are side by side at the centre of their row, with the same 0.13 um length,
+  and MN1B0 sits outside them. MRB's fingers are 8.17 um against MN1B's 7 um, as the schematic gives.
+- MPR sits between the two halves of MPRB.
+- The tail, MPD and MPFS share one row of 4 um fingers, MPD on the axis.
+- The output loads lie at both ends of the gain segments in the order P N ... N P.
+- The peaking pair, its switches and its capacitors are mirrored about the axis.
+- Each matched pair of nets (D2A/D2B, S2DP/S2DN, XP/XN, the capacitor nodes and the segment
+  midpoints) gets trunks mirrored about the axis over the same height, and in every row tracks of equal
+  length side by side.
 
 Dummies have every terminal on their rail, and LVS drops them.
 
-**Shapes off the 5 nm grid.** The first DRC run found 1,296 Metal1, 1,600 Via1, 272 Via2, 46 Metal2, 18
-Metal3 and 8 pin shapes off the 5 nm drawing grid (rule 3.1), and nothing else. Centring vias and units
-by halving lengths in nm put edges on 1 nm steps. Every shape and unit is now snapped to 5 nm, and DRC
-has been clean since. LVS matched 26 devices and 9 ports at its first run.
+**Wiring coupling, estimated first.** The Metal1 stripes of the PCells couple each source to its drain
+along every finger. The kit's Magic rules give a sidewall capacitance of 28.7 aF um/um over the gap less
+0.057 um, which is 79 aF per um of gate width at L = 0.2 um (0.42 um gap) and 98 aF at 0.13 um
+(0.35 um gap). That predicts 13 fF between D2A and T in the 160 um pair, against 17.6 fF extracted. In
+MN1B0 it predicts 17 fF between F and B0, and 23 fF once the B0 stripes that run on past the F track
+are counted, against 26.5 fF extracted. This part is fixed by the PCells. Two Metal3 trunks at the
+0.8 um gap of neighbouring slots couple about 50 aF/um, and 16 aF/um with two slots kept clear, so an
+S2DN trunk beside XP over 68 um should lose 2.3 fF to the guard. It lost 2.7 fF.
 
-**A script error ended KLayout with status 0.** KLayout ends a batch run quietly, with status 0, on
-``SystemExit``, so a table error left no GDS and no message. The script now writes its errors to stderr
-and exits with status 1.
+**Neighbouring trunks coupled the sensitive nets.** In the first extraction of this drawing (``signoff
+extract``), trunks at the 0.8 um spacing over up to 100 um gave 5.3 fF from S2DN to XP, 3.8 fF from
+S2DP to XN and 6.3 fF from GA to D2A. The trunks of IN, GA, D2A, S2DP, S2DN and F now keep two slots
+clear on either side over their height. IN fell from 24.0 to 22.9 fF, GA from 44.6 to 41.1, D2A from
+45.5 to 42.6, S2DP from 25.2 to 21.6 and S2DN from 39.7 to 35.7.
 
-**Unequal wiring on the common-centroid loads.** With each track running only as far as its landings,
-the outer device of an ABBA row had a track across the whole row and the inner one across the middle
-only. RPA carried 73 fF of wiring and RPB 58 fF in the extraction of that version. Matched nets now get
-mirrored tracks of equal length, and carry 67 and 72 fF. The rest of the difference comes from the
-neighbours of the outer units.
+**A flat resistor row overlapped its neighbour.** The row's height was taken from its tracks alone, so
+the laid-flat RIN and RIN0 ran into the next tap row. The first DRC run found 3 Sal.e, 15 Cnt.f, 6 Cnt.j,
+36 CntB.b2 and 14 CntB.d errors there and nothing else. Each row's height now includes its bars.
 
-**Wiring loads are several times the schematic's estimates.** The table gives the sum of the extracted
-capacitors on each net, coupling included:
+**A cut bar fell off the grid.** RX cut into three bars gives 22.633 um, off the 5 nm grid. The script
+stops with a message for such a cut, and RX is drawn as two bars of 33.95 um.
 
-=====  ==================  =========
-Net    Schematic estimate  Extracted
-=====  ==================  =========
-IN     15 fF               50 fF
-D2A    8 fF                73 fF
-D2B    8 fF                69 fF
-F      8 fF                75 fF
-T      6 fF                133 fF
-S2DP   10 fF               31 fF
-S2DN   10 fF               41 fF
-=====  ==================  =========
+**The wiring costs 14% of the bandwidth at setting 3.** The ``ac`` bench at tt gives 1,068 MHz on the
+schematic with its wire loads, 894 MHz on the first extraction and 917 MHz on this one. To find the
+nets that matter, copies of the extracted netlist with the capacitors of some nets removed were run
+through ``ac`` at tt (not committed). Removing those of S2DP and S2DN gave 58 MHz back, D2A and D2B 19,
+F and B0 17, IN 16 and T 10, while removing those of GA or of the peaking nodes cost 23 and 20 MHz.
+With no wiring capacitance at all the stage reaches 1,125 MHz. The wiring of GA and of D2A/D2B also
+raises the peaking at settings 1 and 2, from 0.37 to 0.80 dB at tt, as the regulation loop loses 4
+degrees of margin. S2DP and S2DN were then brought closer: the loads and segments take their outputs
+above, the peaking resistors are laid flat, and the two outputs' tracks are 2 um apart.
 
-Most of it is coupling between source and drain stripes at the fingers' minimum pitch, which the MOS
-model does not hold: D2A to T is 31 fF in the regulation pair, and T to VDD 54 fF in the tail. A copy
-of the stage-alone deck with a -3 dB measure added, run in ngspice at tt, gives 895 MHz on the
-extracted netlist against 1,042 MHz on the schematic with its wire loads, and the same 59.5 dBOhm at
-100 MHz. The receiver's benches have not been run on the extracted stage yet.
+Capacitance on the stage's nets, summed over every extracted capacitor that touches the net, coupling
+included:
+
+=====  ==================  =============  =========
+Net    Schematic estimate  First drawing  Extracted
+=====  ==================  =============  =========
+IN     15 fF               50 fF          23.1 fF
+GA     6 fF                (not drawn)    40.0 fF
+D2A    8 fF                73 fF          42.0 fF
+D2B    (none)              69 fF          67.2 fF
+S2DP   10 fF               31 fF          23.3 fF
+S2DN   10 fF               41 fF          38.0 fF
+F      8 fF                75 fF          60.9 fF
+T      6 fF                133 fF         216.5 fF
+=====  ==================  =============  =========
+
+The first drawing was of the earlier netlist, with a smaller tail and no level shift. The larger part
+of what remains on each net is the stripe coupling inside its devices: D2A to T (17.6 fF) in the pair,
+GA to VSS and VDD inside MFA and MPFS, F to B0 (26.5 fF) in MN1B0 and S2DN to F (8.3 fF) in MN1B. T
+is large by choice, since its 200 finger tail couples 146 fF to VDD.
+
+The receiver with the extracted stage in place, from ``signoff sim signoff/pontia.toml BENCH --corner
+C`` (``balance`` with ``--samples 0``), against the same benches on the schematic with its wire loads
+at the commit before this drawing:
+
+====================================  ======  ==========================  =========================
+Figure                                Corner  Schematic                   Extracted
+====================================  ======  ==========================  =========================
+Transimpedance at 100 MHz, setting 3  tt      71.09 dBOhm                 71.07 dBOhm
+Bandwidth, settings 0 to 3            tt      1515, 1180, 1168, 1068 MHz  1457, 1125, 1097, 917 MHz
+Peaking, settings 0 to 3              tt      0.26, 0.37, 0.32, 0.28 dB   0.26, 0.80, 0.77, 0.29 dB
+Gain range                            tt      20.54 dB                    20.54 dB
+Bandwidth, settings 0 to 3            ss_hot  1303, 954, 949, 871 MHz     1241, 916, 897, 753 MHz
+Peaking, settings 0 to 3              ss_hot  0.24, 0.14, 0.13, 0.26 dB   0.24, 0.43, 0.46, 0.21 dB
+Input noise, 1 to 700 MHz             tt      209.9 nA                    209.1 nA
+Input noise, 1 to 700 MHz             ss_hot  226.0 nA                    226.4 nA
+Balance, gain and phase error         tt      0.11 dB, 3.1 deg            0.08 dB, 3.5 deg
+Balance, gain and phase error         ss_hot  0.41 dB, 3.5 deg            0.45 dB, 4.0 deg
+Regulation loop, least phase margin   tt      59.5 deg                    55.6 deg
+Regulation loop, least phase margin   ss_hot  64.2 deg                    60.6 deg
+DC loop and CMFB phase margins        tt      93.5, 88.2 deg              93.4, 88.2 deg
+DC loop and CMFB phase margins        ss_hot  100.3, 88.9 deg             100.4, 88.9 deg
+====================================  ======  ==========================  =========================
+
+Every row of these benches is met with the extracted stage at tt and ss_hot. The ``ac`` bench at
+ss_cold, run as a check, gives 821 MHz at setting 3 and 1.17 dB of peaking at setting 1 (949 MHz and
+0.69 dB on the schematic). The other corners, the mismatch samples and the other benches have not been
+run on the extracted stage.
+
+**The op bench stops on the extracted stage.** It reads currents and saturation margins through the
+schematic's instance names (``xmn1a``, ``xmp2a`` and others), which the flat extracted netlist does
+not keep, so ngspice stops with "no such device" at tt and the rows on the standing servo current, the
+booster's margin and the booster's gain get no figure while the layout key is set.
 
 Magic extracts each rppd body as a floating net of its own, which signoff ties off through 1e15 Ohm, so
 the coupling of wires over a resistor body does not reach its ends.
+
+**Shapes off the 5 nm grid.** The first DRC run of the first drawing found shapes off the 5 nm drawing
+grid (rule 3.1), from centring vias and units by halving lengths in nm. Every shape and unit is snapped
+to 5 nm.
+
+**A script error ended KLayout with status 0.** KLayout ends a batch run quietly, with status 0, on
+``SystemExit``, so a table error left no GDS and no message. The script writes its errors to stderr and
+exits with status 1.

@@ -1,4 +1,4 @@
-# Generates doc/tia_input_layout.png from build/gds/tia_input.gds (make layout first):
+# Run from the project root after make layout:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/plot_layout.py
 import os
 import sys
@@ -8,7 +8,7 @@ import pya
 GDS = "build/gds/tia_input.gds"
 PNG = "doc/tia_input_layout.png"
 PROPERTIES = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-SIZE = 900
+SIZE = 1600                # pixels along the longer side
 
 if not os.path.exists(GDS):
     sys.stderr.write(f"plot_layout.py: {GDS} is missing, run make layout\n")
@@ -21,8 +21,8 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
-view.zoom_fit()
-box = view.box()
-height = round(SIZE * box.height() / box.width())
-view.save_image(PNG, SIZE, height)
+box = view.cellview(0).cell.dbbox().enlarged(2, 2)
+view.zoom_box(box)
+scale = SIZE / max(box.width(), box.height())
+view.save_image(PNG, round(scale * box.width()), round(scale * box.height()))
 print(f"{PNG}: {os.path.getsize(PNG) // 1024} kB")
