@@ -82,17 +82,18 @@ DEVICES = [
 ]
 
 # Long bars are cut into a chain of shorter ones, so that the rows stay low. Each cut adds two
-# contact heads, 70 Ohm at 0.5 um, under 1% of these values.
+# contact heads of 70 Ohm at 0.5 um, under 1% of these values.
 SERIES = ("RTF", "RX", "RREF", "RRF", "RGB")
 
 # FLOOR PLAN
 # Rows from the bottom up, each centred on x = 0; a name takes one of its device's units, and a
 # chain's units are placed side by side in order. A MOS row takes its gates to tracks below the
-# fingers and its sources and drains to tracks above them. Flipped rows are mirrored in y.
+# fingers and its sources and drains to tracks above them. Flipped rows are mirrored in y: the first
+# tail row turns its GA and T tracks towards the pair and the level shift below it.
 # Matching, all about the axis x = 0:
 # - regulation pair MP2A/MP2B: ABBA ABBA in units of eight fingers, dummies at both ends
 # - mirror load MLA/MLB: ABBA, dummies at both ends
-# - MN1B and its replica MRB: same 0.13 um fingers side by side at the centre of the antiphase row,
+# - MN1B and its replica MRB: same 0.13 um length, side by side at the centre of the antiphase row,
 #   MRB between the two halves of MN1B, the setting-0 copies outside them
 # - MPR with MPRB: MPR between the two halves of MPRB
 # - tail MPT with its mirror MPD and the level-shift source MPFS: one row of 4 um fingers, MPD on the
@@ -366,10 +367,11 @@ def build_mos(row):
     units = [take(name) for name in row.names]
     actives = [boxes(unit["cell"], "Activ")[0] for unit in units]
     lefts, row.extent = place_units([active.width() for active in actives])
-    wells = unique(unit["nets"][3] for unit in units if unit["kind"] == "pmos")
-    if len(wells) > 1 or (wells and len(wells) != len(unique(unit["kind"] for unit in units))):
-        fail(f"row {' '.join(row.names)}: mixes wells or NMOS and PMOS")
-    row.well = wells[0] if wells else None
+    kinds = unique(unit["kind"] for unit in units)
+    wells = unique(unit["nets"][3] for unit in units)
+    if len(kinds) > 1 or (kinds == ["pmos"] and len(wells) > 1):
+        fail(f"row {' '.join(row.names)}: mixes NMOS and PMOS or wells")
+    row.well = wells[0] if kinds == ["pmos"] else None
     tallest = max(active.height() for active in actives)
 
     # source and drain tracks above the fingers, gate tracks below the gate straps
@@ -524,7 +526,6 @@ for row in rows:
     for (net, y0, y1), (x0, x1) in row.tracks.items():
         box = pya.Box(x0, y0, x1, y1).transformed(place)
         tracks.append((net, box.bottom, box.top, x0, x1))
-    row.offset = offset
     row.band = (row.band[0] + offset, row.band[1] + offset)
     y = row.band[1] + ROW_GAP
 
