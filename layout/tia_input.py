@@ -11,7 +11,7 @@ import pya
 DEVICES = [
     # name     kind    w      l      ng   units  nets
     # input sink and common-gate device
-    ("RIN",    "rppd", 2.0,   23.6,  1,   1,     "VSS IN VSS"),
+    ("RIN",    "rppd", 2.0,   26.4,  1,   1,     "VSS IN VSS"),
     ("MN1A",   "nmos", 5.0,   0.13,  2,   1,     "S2DP GA IN VSS"),
     ("RIN0",   "rppd", 2.0,   9.2,   1,   1,     "IN S0 VSS"),
     ("SIN0",   "nmos", 10.0,  0.13,  2,   1,     "S0 SW3 VSS VSS"),
@@ -23,7 +23,7 @@ DEVICES = [
     ("MP2A",   "pmos", 160.0, 0.2,   32,  4,     "D2A IN T VDD"),
     ("MP2B",   "pmos", 160.0, 0.2,   32,  4,     "D2B VREF T VDD"),
     # pair reference
-    ("MPR",    "pmos", 1.9,   0.2,   1,   1,     "X X VDD VDD"),
+    ("MPR",    "pmos", 3.8,   0.4,   2,   1,     "X X VDD VDD"),
     ("RX",     "rppd", 0.5,   67.9,  1,   2,     "X VREFR VSS"),
     ("RREF",   "rppd", 0.5,   53.3,  1,   2,     "VREFR VSS VSS"),
     ("RRF",    "rppd", 0.5,   385.0, 1,   11,    "VREFR VREF VSS"),
@@ -45,7 +45,7 @@ DEVICES = [
     ("RF0",    "rppd", 4.0,   6.9,   1,   1,     "F SF0 VSS"),
     ("SF0",    "nmos", 20.0,  0.13,  4,   1,     "SF0 SW3 VSS VSS"),
     # antiphase bias
-    ("MPRB",   "pmos", 3.8,   0.2,   2,   2,     "DREP X VDD VDD"),
+    ("MPRB",   "pmos", 7.6,   0.4,   4,   2,     "DREP X VDD VDD"),
     ("MRB",    "nmos", 24.5,  0.13,  3,   1,     "DREP DREP F VSS"),
     ("RGB",    "rppd", 0.5,   385.0, 1,   11,    "DREP GB VSS"),
     ("CGB",    "nmos", 40.0,  10.0,  4,   4,     "VSS GB VSS VSS"),
