@@ -1,7 +1,5 @@
 pontia operating point, saturation margins and input stage signals
 .param cpd=0.5p
-.include benches/receiver.inc
-.include benches/pins_static.inc
 Ipd pd 0 dc 0 ac 1
 
 .control
@@ -22,8 +20,6 @@ let servo_ua = servo_fine_ua + servo_coarse_ua - servo_sink_ua
 let servo_reserve_ua = servo_ua + 6*@n.xrx.xservo.xmpt.nsg13_lv_pmos[ids]*1e6
 let servo_control_ua = @n.xrx.xservo.xmta.nsg13_lv_nmos[ids]*1e6
 let servo_filter_v = v(xrx.xservo.sg)
-let mn1a_ua = @n.xrx.xtia.xmn1a.nsg13_lv_nmos[ids]*1e6
-let mn1b_ua = @n.xrx.xtia.xmn1b.nsg13_lv_nmos[ids]*1e6
 echo "in_v = $&in_v"
 echo "s2d_cm_v = $&s2d_cm_v"
 echo "s2d_offset_mv = $&s2d_offset_mv"
@@ -36,34 +32,13 @@ echo "servo_sink_ua = $&servo_sink_ua"
 echo "servo_reserve_ua = $&servo_reserve_ua"
 echo "servo_control_ua = $&servo_control_ua"
 echo "servo_filter_v = $&servo_filter_v"
-echo "mn1a_ua = $&mn1a_ua"
-echo "mn1b_ua = $&mn1b_ua"
+
+* INPUT STAGE DEVICES
+* Figures on tia_input's devices come from pontia.op, which finds their fingers by their terminals in the
+* netlist that it is handed and puts their probes here.
 
 * SATURATION MARGINS
 * Margin is |Vds| less the model's saturation voltage, in mV.
-let margin_mn1a_mv = (abs(@n.xrx.xtia.xmn1a.nsg13_lv_nmos[vds]) - abs(@n.xrx.xtia.xmn1a.nsg13_lv_nmos[vdss]))*1e3
-echo "margin_mn1a_mv = $&margin_mn1a_mv"
-let margin_mn1b_mv = (abs(@n.xrx.xtia.xmn1b.nsg13_lv_nmos[vds]) - abs(@n.xrx.xtia.xmn1b.nsg13_lv_nmos[vdss]))*1e3
-echo "margin_mn1b_mv = $&margin_mn1b_mv"
-let margin_mf_mv = (abs(@n.xrx.xtia.xmf.nsg13_lv_nmos[vds]) - abs(@n.xrx.xtia.xmf.nsg13_lv_nmos[vdss]))*1e3
-echo "margin_mf_mv = $&margin_mf_mv"
-
-* BOOSTER MARGINS
-let margin_mp2a_mv = (abs(@n.xrx.xtia.xmp2a.nsg13_lv_pmos[vds]) - abs(@n.xrx.xtia.xmp2a.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_mp2a_mv = $&margin_mp2a_mv"
-let margin_mp2b_mv = (abs(@n.xrx.xtia.xmp2b.nsg13_lv_pmos[vds]) - abs(@n.xrx.xtia.xmp2b.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_mp2b_mv = $&margin_mp2b_mv"
-let margin_tail_mv = (abs(@n.xrx.xtia.xmpt.nsg13_lv_pmos[vds]) - abs(@n.xrx.xtia.xmpt.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_tail_mv = $&margin_tail_mv"
-let margin_mla_mv = (abs(@n.xrx.xtia.xmla.nsg13_lv_nmos[vds]) - abs(@n.xrx.xtia.xmla.nsg13_lv_nmos[vdss]))*1e3
-echo "margin_mla_mv = $&margin_mla_mv"
-let margin_mlb_mv = (abs(@n.xrx.xtia.xmlb.nsg13_lv_nmos[vds]) - abs(@n.xrx.xtia.xmlb.nsg13_lv_nmos[vdss]))*1e3
-echo "margin_mlb_mv = $&margin_mlb_mv"
-let margin_shift_mv = (abs(@n.xrx.xtia.xmfa.nsg13_lv_pmos[vds]) - abs(@n.xrx.xtia.xmfa.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_shift_mv = $&margin_shift_mv"
-let margin_shift_source_mv = (abs(@n.xrx.xtia.xmpfs.nsg13_lv_pmos[vds]) - abs(@n.xrx.xtia.xmpfs.nsg13_lv_pmos[vdss]))*1e3
-echo "margin_shift_source_mv = $&margin_shift_source_mv"
-
 * Servo devices that carry current in the dark, and the smallest of their margins.
 let margin_servo_pair_mv = (abs(@n.xrx.xservo.xmsa.nsg13_lv_pmos[vds]) - abs(@n.xrx.xservo.xmsa.nsg13_lv_pmos[vdss]))*1e3
 let margin_servo_tail_mv = (abs(@n.xrx.xservo.xmst.nsg13_lv_pmos[vds]) - abs(@n.xrx.xservo.xmst.nsg13_lv_pmos[vdss]))*1e3
@@ -87,9 +62,6 @@ let margin_follower_mv = (abs(@n.xrx.xbufp.xmf.nsg13_lv_nmos[vds]) - abs(@n.xrx.
 echo "margin_follower_mv = $&margin_follower_mv"
 let margin_sink_mv = (abs(@n.xrx.xbufp.xms.nsg13_lv_nmos[vds]) - abs(@n.xrx.xbufp.xms.nsg13_lv_nmos[vdss]))*1e3
 echo "margin_sink_mv = $&margin_sink_mv"
-
-let pair_margin_mv = min(min(min(min(min(min(margin_mp2a_mv, margin_mp2b_mv), margin_tail_mv), margin_mla_mv), margin_mlb_mv), margin_shift_mv), margin_shift_source_mv)
-echo "pair_margin_mv = $&pair_margin_mv"
 
 * INPUT STAGE SIGNALS
 * Signal on each input device's gate and source at 100 MHz, over the signal on IN.
