@@ -581,3 +581,40 @@ to 5 nm.
 **A script error ended KLayout with status 0.** KLayout ends a batch run quietly, with status 0, on
 ``SystemExit``, so a table error left no GDS and no message. The script writes its errors to stderr and
 exits with status 1.
+
+Benches
+-------
+
+**The op bench finds the input stage's devices by their terminals.** Magic's netlist of tia_input is
+flat and gives every finger a new name (XMPT's 200 fingers become 200 numbered instances such as X0 and
+X1), so the probes through schematic names stopped with "no such device" and the rows on the op figures
+got no figure while the layout key was set. Net names survive extraction, and a device's drain, gate and
+source nets are what LVS matches it by. ``pontia.op`` therefore takes each probed device's model and
+terminals from the schematic, and probes every MOS instance of the tia_input it is handed that has the
+same model, gate and pair of drain and source nets, either way round. A device's margin is the smallest
+over its fingers and its current their sum. The kit's model reports ``ids``, ``|vds|`` and ``vdss``
+alike for a finger written either way round (MN1A's two drawn fingers, one of each, read the same), so
+the currents add without a sign. A device with no finger, or a finger whose margin is not printed as a
+number, fails the bench with no figure. The schematic takes the same path, each device being a single
+finger, and its 39 figures equal those of the deck that probed by name at tt, at ss_hot and in two
+mismatch samples at ss_cold.
+
+The op rows from ``signoff sim`` on the schematic and on the extracted stage, drawn from the layout
+script at 41787f1, which does not yet match the schematic in XRIN, XMPR and XMPRB (``signoff extract``):
+
+============================  =======  =============  =============
+Figure                        Corner   Schematic      Extracted
+============================  =======  =============  =============
+Standing servo current        tt       8.73 uA        17.84 uA
+Booster margin                tt       134.5 mV       142.7 mV
+Booster gain at 100 MHz       tt       12.28          12.19
+Standing servo current        ss_hot   11.32 uA       19.30 uA
+Booster margin                ss_hot   59.1 mV        67.3 mV
+Booster gain at 100 MHz       ss_hot   11.31          10.96
+Servo reserve, two samples    ss_cold  37.5, 44.9 uA  38.5, 36.8 uA
+============================  =======  =============  =============
+
+The extracted stage draws a mismatch for each finger where the schematic draws one for each device,
+so the samples differ between the two. The standing servo current is 9 uA higher on the extracted
+stage at tt because the drawn IN sink XRIN is 23.6 um long against the schematic's 26.4 um. At 0.3 V
+on IN it then draws about 7 uA more, and MN1A carries 1.8 uA less, which the servo makes up.
