@@ -1,17 +1,18 @@
 tia_input alone: S2D transimpedance at 100 MHz, setting 3
 Vdd vdd 0 {vdd}
-xdut vdd 0 in s2dp s2dn sw1b sw2b sw3b sw3 ibp tia_input
+xdut vdd 0 in s2dp s2dn sw1b sw1 sw2b sw3b sw3 ibp tia_input
 
 * BIAS
 Ibias ibp 0 dc 20u ; the bias block's IBP_TIA1 sink, five copies of its 4 uA reference
 
 * GAIN CONTROLS
-* At setting 3 the decoder holds SW1B, SW2B and SW3B high and SW3 low, so every segment is open and
-* the setting-0 devices are off.
+* At setting 3 the decoder holds SW1B, SW2B and SW3B high and SW1 and SW3 low, so every segment is
+* open and the booster's gain switches are off.
 Vsw sws 0 {vdd}
 Rsw1 sws sw1b 100
 Rsw2 sws sw2b 100
 Rsw3 sws sw3b 100
+Rsw1n sw1 0 100
 Rsw3n sw3 0 100
 
 * PHOTODIODE

@@ -1,19 +1,23 @@
-.subckt tia_input VDD VSS IN S2DP S2DN SW1B SW2B SW3B SW3 IBP_TIA1
+.subckt tia_input VDD VSS IN S2DP S2DN SW1B SW1 SW2B SW3B SW3 IBP_TIA1
 * INPUT SINK AND COMMON-GATE DEVICE
 XRIN IN VSS VSS rppd w=2u l=26.4u b=0                ; 3.43 kOhm
 XMN1A S2DP GA IN VSS sg13_lv_nmos w=5u l=0.13u ng=2    ; strong inversion keeps gm1 low
 
 * SETTING 0 CURRENT
 * At the lowest setting a 0.5 mA pp photocurrent swings both input devices by 0.25 mA either way, so
-* an extra IN sink and three more antiphase devices are switched in. Noise does not count there.
+* an extra IN sink, three more common-gate devices and three more antiphase devices are switched in.
+* The copies keep every device at its density, so GA and F hold their levels across the step and
+* MN1B's slow gate filter sees no jump. Noise does not count there.
 XRIN0 IN S0 VSS rppd w=2u l=9.2u b=0                   ; 1.2 kOhm
 XSIN0 S0 SW3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMN1A0 S2DP GA A0S VSS sg13_lv_nmos w=15u l=0.13u ng=6   ; three more copies of MN1A
+XSA0S A0S SW3 IN VSS sg13_lv_nmos w=20u l=0.13u ng=4    ; in the source, so S2DP and GA see no switch
 
 * REGULATION PAIR
-XMPD IBP_TIA1 IBP_TIA1 VDD VDD sg13_lv_pmos w=8u l=0.2u ng=2
+XMPD IBP_TIA1 IBP_TIA1 VDD VDD sg13_lv_pmos w=8u l=0.2u ng=1
 XRTF IBP_TIA1 TG VSS rppd w=0.5u l=96u b=0           ; 50 kOhm with CTF keeps the mirror's noise out of band
 XCTF VDD TG VDD VDD sg13_lv_pmos w=40u l=25u ng=4      ; 11 pF
-XMPT T TG VDD VDD sg13_lv_pmos w=800u l=0.2u ng=200    ; 100 x 20 uA
+XMPT T TG VDD VDD sg13_lv_pmos w=768u l=0.2u ng=96     ; 96 x 20 uA
 XMP2A D2A IN T VDD sg13_lv_pmos w=160u l=0.2u ng=32
 XMP2B D2B VREF T VDD sg13_lv_pmos w=160u l=0.2u ng=32
 
@@ -22,29 +26,33 @@ XMPR X X VDD VDD sg13_lv_pmos w=3.8u l=0.4u ng=2       ; near the pair's density
 XRX X VREFR VSS rppd w=0.5u l=67.9u b=0                ; 35 kOhm
 XRREF VREFR VSS VSS rppd w=0.5u l=53.3u b=0            ; 28 kOhm, IN near 0.44 of VDD less the pair's Vsg
 XRRF VREFR VREF VSS rppd w=0.5u l=385u b=0             ; 200 kOhm
-XCRF VDD VREF VDD VDD sg13_lv_pmos w=200u l=1u ng=40
+XCRF VDD VREF VDD VDD sg13_lv_pmos w=200u l=1u ng=16    ; 3 pF, wide fingers for a low series resistance
 
 * MIRROR LOAD
 XMLB D2B D2B VSS VSS sg13_lv_nmos w=48u l=0.6u ng=8
 XMLA D2A D2B VSS VSS sg13_lv_nmos w=48u l=0.6u ng=8
 
-* SETTING 0 BOOSTER GAIN
-* With four times the input devices' current the regulation loop crosses higher at setting 0, so
-* the booster's gain is halved there to keep its phase margin.
-XRA0 D2A A0 VSS rppd w=1u l=7.7u b=0                       ; 2 kOhm, near the booster's output resistance
+* BOOSTER GAIN BELOW SETTING 3
+* The booster's pole makes the input impedance rise towards 1 GHz, which peaks against the photodiode
+* once the outputs no longer roll off, at settings 0 to 2. There the booster's gain is cut by a third,
+* and at setting 0 by two thirds, which keeps the regulation loop's margin with four times the input
+* devices' current.
+XRA1 D2A A1 VSS rppd w=1u l=15.4u b=0                      ; 4 kOhm at settings 0 to 2
+XSA1 A1 SW1 D2B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XRA0 D2A A0 VSS rppd w=1u l=7.7u b=0                       ; 2 kOhm more at setting 0
 XSA0 A0 SW3 D2B VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * LEVEL SHIFT
-XMPFS GA TG VDD VDD sg13_lv_pmos w=80u l=0.2u ng=20   ; 0.2 mA
+XMPFS GA TG VDD VDD sg13_lv_pmos w=80u l=0.2u ng=10   ; 0.2 mA
 XMFA VSS D2A GA GA sg13_lv_pmos w=64u l=0.13u ng=16
 
 * ANTIPHASE DEVICE
 XMN1B S2DN GB F VSS sg13_lv_nmos w=56u l=0.13u ng=8
-XMN1B0 B0 GB F VSS sg13_lv_nmos w=168u l=0.13u ng=24     ; three more copies of MN1B at setting 0
+XMN1B0 B0 GB0 F VSS sg13_lv_nmos w=168u l=0.13u ng=24    ; three more copies of MN1B at setting 0
 XSB0 S2DN SW3B B0 VDD sg13_lv_pmos w=20u l=0.13u ng=4   ; in the drain, so only its junction is on S2DN
 XMF VDD GA F VSS sg13_lv_nmos w=18u l=0.13u ng=4
 XRF F VSS VSS rppd w=4u l=4.5u b=0
-XRF0 F SF0 VSS rppd w=4u l=6.9u b=0                      ; carries MN1B0 and the rise in MF, so F holds its level
+XRF0 F SF0 VSS rppd w=2u l=8.1u b=0                      ; 1.05 kOhm carries MN1B0's current, so F holds its level
 XSF0 SF0 SW3 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
 * ANTIPHASE BIAS
@@ -52,6 +60,10 @@ XMPRB DREP X VDD VDD sg13_lv_pmos w=7.6u l=0.4u ng=4    ; twice the reference ch
 XMRB DREP DREP F VSS sg13_lv_nmos w=24.5u l=0.13u ng=3  ; replica of MN1B at its density
 XRGB DREP GB VSS rppd w=0.5u l=385u b=0              ; 200 kOhm
 XCGB VSS GB VSS VSS sg13_lv_nmos w=40u l=10u ng=4
+* The setting-0 copies have a filter of their own. Their drain swings by about 0.8 V when they are
+* switched, and the charge through their gate capacitance would kick MN1B's gate by several mV.
+XRGB0 DREP GB0 VSS rppd w=0.5u l=385u b=0            ; 200 kOhm
+XCGB0 VSS GB0 VSS VSS sg13_lv_nmos w=40u l=10u ng=4
 
 * OUTPUT LOADS
 XRLP VDD S2DP VSS rppd w=2u l=7.7u b=0                 ; 1 kOhm
@@ -71,18 +83,18 @@ XRG3N G3N S2DN VSS rppd w=2u l=0.75u b=0
 
 * PEAKING CONTROL
 * A cross-coupled pair whose sources are held by capacitors gives a negative capacitance across the
-* outputs, which moves the output pole out. The gain code switches the capacitors in at settings 2
-* and 3 only, where the loads are high and the pole is lowest.
+* outputs, which moves the output pole out. The gain code switches the capacitors in at setting 3
+* only, where the loads are high and the pole is lowest.
 XMXP S2DP S2DN XP VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; 40 uA, zero near gm/C at 2.5 GHz
 XMXN S2DN S2DP XN VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XRXP XP VSS VSS rppd w=0.5u l=28.8u b=0                  ; 15 kOhm
 XRXN XN VSS VSS rppd w=0.5u l=28.8u b=0
 XSXP1 XP SW1B CP1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XCXP1 VDD CP1 VDD VDD sg13_lv_pmos w=2u l=0.8u ng=1      ; 25 fF at setting 3
+XCXP1 VDD CP1 VDD VDD sg13_lv_pmos w=2u l=0.8u ng=1      ; 25 fF each, 50 fF a side at setting 3
 XSXN1 XN SW1B CN1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XCXN1 VDD CN1 VDD VDD sg13_lv_pmos w=2u l=0.8u ng=1
-XSXP2 XP SW2B CP2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XCXP2 VDD CP2 VDD VDD sg13_lv_pmos w=2u l=0.8u ng=1      ; 25 fF at settings 2 and 3
-XSXN2 XN SW2B CN2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XSXP2 XP SW1B CP2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XCXP2 VDD CP2 VDD VDD sg13_lv_pmos w=2u l=0.8u ng=1
+XSXN2 XN SW1B CN2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XCXN2 VDD CN2 VDD VDD sg13_lv_pmos w=2u l=0.8u ng=1
 .ends

@@ -15,11 +15,13 @@ DEVICES = [
     ("MN1A",   "nmos", 5.0,   0.13,  2,   1,     "S2DP GA IN VSS"),
     ("RIN0",   "rppd", 2.0,   9.2,   1,   1,     "IN S0 VSS"),
     ("SIN0",   "nmos", 10.0,  0.13,  2,   1,     "S0 SW3 VSS VSS"),
+    ("MN1A0",  "nmos", 15.0,  0.13,  6,   1,     "S2DP GA A0S VSS"),
+    ("SA0S",   "nmos", 20.0,  0.13,  4,   1,     "A0S SW3 IN VSS"),
     # regulation pair, its tail and the tail's mirror
-    ("MPD",    "pmos", 8.0,   0.2,   2,   1,     "IBP_TIA1 IBP_TIA1 VDD VDD"),
+    ("MPD",    "pmos", 8.0,   0.2,   1,   1,     "IBP_TIA1 IBP_TIA1 VDD VDD"),
     ("RTF",    "rppd", 0.5,   96.0,  1,   3,     "IBP_TIA1 TG VSS"),
     ("CTF",    "pmos", 40.0,  25.0,  4,   4,     "VDD TG VDD VDD"),
-    ("MPT",    "pmos", 800.0, 0.2,   200, 8,     "T TG VDD VDD"),
+    ("MPT",    "pmos", 768.0, 0.2,   96,  8,     "T TG VDD VDD"),
     ("MP2A",   "pmos", 160.0, 0.2,   32,  4,     "D2A IN T VDD"),
     ("MP2B",   "pmos", 160.0, 0.2,   32,  4,     "D2B VREF T VDD"),
     # pair reference
@@ -27,28 +29,32 @@ DEVICES = [
     ("RX",     "rppd", 0.5,   67.9,  1,   2,     "X VREFR VSS"),
     ("RREF",   "rppd", 0.5,   53.3,  1,   2,     "VREFR VSS VSS"),
     ("RRF",    "rppd", 0.5,   385.0, 1,   11,    "VREFR VREF VSS"),
-    ("CRF",    "pmos", 200.0, 1.0,   40,  4,     "VDD VREF VDD VDD"),
+    ("CRF",    "pmos", 200.0, 1.0,   16,  4,     "VDD VREF VDD VDD"),
     # mirror load and the setting-0 booster gain
     ("MLB",    "nmos", 48.0,  0.6,   8,   2,     "D2B D2B VSS VSS"),
     ("MLA",    "nmos", 48.0,  0.6,   8,   2,     "D2A D2B VSS VSS"),
+    ("RA1",    "rppd", 1.0,   15.4,  1,   1,     "D2A A1 VSS"),
+    ("SA1",    "nmos", 4.0,   0.13,  1,   1,     "A1 SW1 D2B VSS"),
     ("RA0",    "rppd", 1.0,   7.7,   1,   1,     "D2A A0 VSS"),
     ("SA0",    "nmos", 4.0,   0.13,  1,   1,     "A0 SW3 D2B VSS"),
     # level shift
-    ("MPFS",   "pmos", 80.0,  0.2,   20,  2,     "GA TG VDD VDD"),
+    ("MPFS",   "pmos", 80.0,  0.2,   10,  2,     "GA TG VDD VDD"),
     ("MFA",    "pmos", 64.0,  0.13,  16,  4,     "VSS D2A GA GA"),
     # antiphase device and its setting-0 copies
     ("MN1B",   "nmos", 56.0,  0.13,  8,   2,     "S2DN GB F VSS"),
-    ("MN1B0",  "nmos", 168.0, 0.13,  24,  4,     "B0 GB F VSS"),
+    ("MN1B0",  "nmos", 168.0, 0.13,  24,  4,     "B0 GB0 F VSS"),
     ("SB0",    "pmos", 20.0,  0.13,  4,   1,     "S2DN SW3B B0 VDD"),
     ("MF",     "nmos", 18.0,  0.13,  4,   2,     "VDD GA F VSS"),
     ("RF",     "rppd", 4.0,   4.5,   1,   1,     "F VSS VSS"),
-    ("RF0",    "rppd", 4.0,   6.9,   1,   1,     "F SF0 VSS"),
+    ("RF0",    "rppd", 2.0,   8.1,   1,   1,     "F SF0 VSS"),
     ("SF0",    "nmos", 20.0,  0.13,  4,   1,     "SF0 SW3 VSS VSS"),
     # antiphase bias
     ("MPRB",   "pmos", 7.6,   0.4,   4,   2,     "DREP X VDD VDD"),
     ("MRB",    "nmos", 24.5,  0.13,  3,   1,     "DREP DREP F VSS"),
     ("RGB",    "rppd", 0.5,   385.0, 1,   11,    "DREP GB VSS"),
     ("CGB",    "nmos", 40.0,  10.0,  4,   4,     "VSS GB VSS VSS"),
+    ("RGB0",   "rppd", 0.5,   385.0, 1,   11,    "DREP GB0 VSS"),
+    ("CGB0",   "nmos", 40.0,  10.0,  4,   4,     "VSS GB0 VSS VSS"),
     # output loads and gain segments
     ("RLP",    "rppd", 2.0,   7.7,   1,   2,     "VDD S2DP VSS"),
     ("RLN",    "rppd", 2.0,   7.7,   1,   2,     "VDD S2DN VSS"),
@@ -70,9 +76,9 @@ DEVICES = [
     ("CXP1",   "pmos", 2.0,   0.8,   1,   1,     "VDD CP1 VDD VDD"),
     ("SXN1",   "nmos", 2.0,   0.13,  1,   1,     "XN SW1B CN1 VSS"),
     ("CXN1",   "pmos", 2.0,   0.8,   1,   1,     "VDD CN1 VDD VDD"),
-    ("SXP2",   "nmos", 2.0,   0.13,  1,   1,     "XP SW2B CP2 VSS"),
+    ("SXP2",   "nmos", 2.0,   0.13,  1,   1,     "XP SW1B CP2 VSS"),
     ("CXP2",   "pmos", 2.0,   0.8,   1,   1,     "VDD CP2 VDD VDD"),
-    ("SXN2",   "nmos", 2.0,   0.13,  1,   1,     "XN SW2B CN2 VSS"),
+    ("SXN2",   "nmos", 2.0,   0.13,  1,   1,     "XN SW1B CN2 VSS"),
     ("CXN2",   "pmos", 2.0,   0.8,   1,   1,     "VDD CN2 VDD VDD"),
     # dummies
     ("DPAIR",  "pmos", 10.0,  0.2,   2,   2,     "VDD VDD VDD VDD"),
@@ -83,7 +89,7 @@ DEVICES = [
 
 # Long bars are cut into a chain of shorter ones, so that the rows stay low. Each cut adds two
 # contact heads of 70 Ohm at 0.5 um, under 1% of these values.
-SERIES = ("RTF", "RX", "RREF", "RRF", "RGB")
+SERIES = ("RTF", "RX", "RREF", "RRF", "RGB", "RGB0")
 
 # FLOOR PLAN
 # Rows from the bottom up, each centred on x = 0; a name takes one of its device's units, and a
@@ -96,7 +102,7 @@ SERIES = ("RTF", "RX", "RREF", "RRF", "RGB")
 # - MN1B and its replica MRB: same 0.13 um length, side by side at the centre of the antiphase row,
 #   MRB between the two halves of MN1B, the setting-0 copies outside them
 # - MPR with MPRB: MPR between the two halves of MPRB
-# - tail MPT with its mirror MPD and the level-shift source MPFS: one row of 4 um fingers, MPD on the
+# - tail MPT with its mirror MPD and the level-shift source MPFS: one row of 8 um fingers, MPD on the
 #   axis, MPFS in two halves beside it
 # - output loads RLP/RLN: PN left and NP right of the gain segments, dummies at the ends
 # - peaking pair MXP/MXN: PNNP, its switches and capacitors mirrored, P side left
@@ -112,7 +118,7 @@ ROWS = [
     ("ptap", "VSS"),
     ("mos", "SF0 DCORE MN1B0 MN1B0 MN1B MRB MN1B MN1B0 MN1B0 DCORE"),
     ("ptap", "VSS"),
-    ("mos", "SIN0 MF MN1A MF"),
+    ("mos", "SA0S MN1A0 MF MN1A MF SIN0"),
     ("res_flat", "RF0 RF RIN RIN0"),
     ("ntap", "VDD"),
     ("mos", "DPAIR MP2A MP2B MP2B MP2A MP2A MP2B MP2B MP2A DPAIR"),
@@ -121,10 +127,11 @@ ROWS = [
     ("mos", "MFA MFA MFA MFA"),
     ("ntap", "GA"),
     ("ptap", "VSS"),
-    ("mos", "DLOAD MLA MLB MLB MLA DLOAD SA0"),
-    ("res", "RA0"),
+    ("mos", "SA1 DLOAD MLA MLB MLB MLA DLOAD SA0"),
+    ("res", "RA1 RA0"),
     ("ptap", "VSS"),
     ("mos", "MPT MPT MPFS MPD MPFS MPT MPT", "flip"),
+    ("ntap", "VDD"),
     ("mos", "MPT MPT MPT MPT"),
     ("ntap", "VDD"),
     ("mos", "CTF CTF"),
@@ -135,6 +142,10 @@ ROWS = [
     ("res", "RTF RTF RTF RX RX RREF RREF " + "RRF " * 11 + "RGB " * 11),
     ("ptap", "VSS"),
     ("mos", "CGB CGB CGB CGB"),
+    ("ptap", "VSS"),
+    ("res", "RGB0 " * 11),
+    ("ptap", "VSS"),
+    ("mos", "CGB0 CGB0 CGB0 CGB0"),
     ("ptap", "VSS"),
 ]
 
@@ -149,7 +160,7 @@ MATCHED = [("D2A", "D2B"), ("S2DP", "S2DN"), ("XP", "XN"), ("CP1", "CN1"), ("CP2
 # trunk in the free slot nearest its landings, matched pairs mirrored. Neighbouring trunks couple
 # about 50 aF/um at the slot pitch, so the sensitive ones keep two slots clear on either side.
 RAIL_TRUNKS = {"VSS": 5.0, "VDD": 2.0}     # um outside the widest row
-PORTS = "VDD VSS IN S2DP S2DN SW1B SW2B SW3B SW3 IBP_TIA1".split()
+PORTS = "VDD VSS IN S2DP S2DN SW1B SW1 SW2B SW3B SW3 IBP_TIA1".split()
 OUTPUT = "build/gds/tia_input.gds"
 
 # RULES

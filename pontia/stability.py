@@ -55,7 +55,8 @@ LOOPS = {
 UNITS = {"hz": (1.0, "Hz"), "khz": (1e3, "kHz"), "mhz": (1e6, "MHz")}
 
 CONDITIONS = (
-    [Condition("regulation_in", setting, 0.0, f"g{setting}") for setting in range(4)]
+    [Condition("regulation_in", setting, current, f"g{setting}{suffix}")
+     for setting in range(4) for suffix, current in (("", 0.0), ("_mean", MEAN_PHOTOCURRENT))]
     + [Condition("dc_loop", setting, current, f"g{setting}_{light}")
        for setting in range(4) for light, current in (("dark", 0.0), ("mean", MEAN_PHOTOCURRENT))]
     + [Condition("cmfb", 3, 0.0, "g3")]

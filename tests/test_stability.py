@@ -53,16 +53,16 @@ def test_sound_loops_pass_the_bench(monkeypatch, capsys, tmp_path):
     falling = {condition: (90.0 - index, 1.0) for index, condition in enumerate(CONDITIONS)}
     lines, status = conclude(rising, {})
     assert status == 0
-    assert {"regulation_pm_deg = 60", "dc_loop_pm_deg = 64", "cmfb_pm_deg = 72"} <= set(lines)
+    assert {"regulation_pm_deg = 60", "dc_loop_pm_deg = 68", "cmfb_pm_deg = 76"} <= set(lines)
     lines, status = conclude(falling, {})
     assert status == 0
-    assert {"regulation_pm_deg = 87", "dc_loop_pm_deg = 79", "cmfb_pm_deg = 78"} <= set(lines)
+    assert {"regulation_pm_deg = 83", "dc_loop_pm_deg = 75", "cmfb_pm_deg = 74"} <= set(lines)
 
     header = tmp_path / "header.spice"
     monkeypatch.setattr(stability, "environment", lambda: (header, header, tmp_path))
     monkeypatch.setattr(stability, "run_bench", lambda *arguments: (rising, {}))
     assert stability.main() == 0
-    assert "dc_loop_pm_deg = 64" in capsys.readouterr().out.splitlines()
+    assert "dc_loop_pm_deg = 68" in capsys.readouterr().out.splitlines()
 
 
 def test_failed_ngspice_run_raises(tmp_path):
@@ -75,7 +75,7 @@ def test_failed_ngspice_run_raises(tmp_path):
 
 def test_conditions_cover_the_rows():
     tags = {name: sorted(condition.tag for condition in CONDITIONS if condition.loop == name) for name in LOOPS}
-    assert tags["regulation_in"] == ["g0", "g1", "g2", "g3"]
+    assert tags["regulation_in"] == ["g0", "g0_mean", "g1", "g1_mean", "g2", "g2_mean", "g3", "g3_mean"]
     assert {loop.figure for loop in LOOPS.values()} == {"regulation", "dc_loop", "cmfb"}
     assert tags["dc_loop"] == [f"g{setting}_{light}" for setting in range(4) for light in ("dark", "mean")]
     assert tags["cmfb"] == ["g3"]
