@@ -8,7 +8,7 @@ XMN1A S2DP GA IN VSS sg13_lv_nmos w=5u l=0.13u ng=2    ; strong inversion keeps 
 * an extra IN sink, three more common-gate devices and three more antiphase devices are switched in.
 * The copies keep every device at its density, so GA and F hold their levels across the step and
 * MN1B's slow gate filter sees no jump. Noise does not count there.
-XRIN0 IN S0 VSS rppd w=2u l=9.2u b=0                   ; 1.2 kOhm
+XRIN0 IN S0 VSS rppd w=2u l=12.3u b=0                  ; 1.6 kOhm, the current of MN1B0
 XSIN0 S0 SW3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMN1A0 S2DP GA A0S VSS sg13_lv_nmos w=15u l=0.13u ng=6   ; three more copies of MN1A
 XSA0S A0S SW3 IN VSS sg13_lv_nmos w=20u l=0.13u ng=4    ; in the source, so S2DP and GA see no switch
@@ -71,15 +71,15 @@ XRLN VDD S2DN VSS rppd w=2u l=7.7u b=0
 
 * GAIN SEGMENTS
 * Switches sit between the two halves of each segment, so their junctions stay off S2DP and S2DN.
-XRG1P S2DP G1P VSS rppd w=2u l=4.0u b=0
+XRG1P S2DP G1P VSS rppd w=2u l=5.6u b=0
 XSW1 G1P SW1B G1N VDD sg13_lv_pmos w=5u l=0.13u ng=1
-XRG1N G1N S2DN VSS rppd w=2u l=4.0u b=0
-XRG2P S2DP G2P VSS rppd w=2u l=1.6u b=0
+XRG1N G1N S2DN VSS rppd w=2u l=5.6u b=0
+XRG2P S2DP G2P VSS rppd w=2u l=1.9u b=0
 XSW2 G2P SW2B G2N VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XRG2N G2N S2DN VSS rppd w=2u l=1.6u b=0
-XRG3P S2DP G3P VSS rppd w=2u l=0.75u b=0
+XRG2N G2N S2DN VSS rppd w=2u l=1.9u b=0
+XRG3P S2DP G3P VSS rppd w=2u l=1.3u b=0
 XSW3 G3P SW3B G3N VDD sg13_lv_pmos w=20u l=0.13u ng=4
-XRG3N G3N S2DN VSS rppd w=2u l=0.75u b=0
+XRG3N G3N S2DN VSS rppd w=2u l=1.3u b=0
 
 * PEAKING CONTROL
 * A cross-coupled pair whose sources are held by capacitors gives a negative capacitance across the

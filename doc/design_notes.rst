@@ -153,6 +153,34 @@ the booster's gain there. The smallest margin is now 56 degrees, at ss_cold and 
 their transconductances per current do not drift alike. Nominal balance runs from -0.47 dB (ff_cold) to
 +0.41 dB (ss_hot) after MF was widened to centre it.
 
+**The replica chain's copy drifted with the supply.** XMPRB copies the chain current with its drain
+near 0.6 V, while XMPR's sits at its own Vsg. At L = 0.2 um the copy ran 5% low at ss_cold and 3% high
+at ff_hot, which moved MN1B's current against the IN sink's and the servo's dark current over 4 to
+19 uA. At L = 0.4 um the spread is about half. MN1B's own ratio to its replica still moves by -14% to
++7% over corners, from the replica's lower drain voltage. A cascode or a follower that would match the
+drains ran out of headroom at ss_cold.
+
+**Gain steps to and from setting 0 moved GA and F.** With only an extra IN sink and MN1B copies at
+setting 0, MN1A carried four times its current, GA rose by about 0.12 V, MF's current doubled and F
+moved by 35 mV. MN1B's gate filter cannot follow F within the step, so MN1B's current jumped, and the
+gain-step bench read 30 to 80 mV of output offset with 0.25 mA of light (``signoff run`` of commit
+1403774). Three copies of MN1A are now switched in at their source, which keeps MN1A's density, GA and
+F, and also keeps the level-shift source saturated at setting 0 (66 mV at ss_hot, scratch op run).
+
+**The extra IN sink at setting 0 was too large.** At 1.2 kOhm it took 64 uA more than MN1B's copies, and
+the servo had to move by that much at every step to and from setting 0. At 1.6 kOhm the servo's dark
+current at setting 0 differs from setting 3's by -0.5 to +26 uA over corners (scratch op runs, schematic).
+
+**The input impedance peaked against the photodiode at settings 0 to 2.** The booster's pole makes the
+input impedance rise towards 1 GHz. At setting 3 the outputs' own pole hides it, but at lower settings
+the extracted stage peaked by up to 1.8 dB at ss_cold. A 4 kOhm resistor switched between D2A and D2B
+at settings 0 to 2 cuts the booster's gain by a third there, and a 2 kOhm one more at setting 0. Peaking
+is at most 0.92 dB on the extracted stage (ac at tt, ss_cold and ss_hot).
+
+**The extracted stage simulated slowly.** Magic's netlist has one instance per finger, 522 in all, and
+the gain-step bench took over 8 minutes a corner. The tail, its mirror and the level-shift source now
+use 8 um fingers and the VREF capacitor 12.5 um fingers, 383 instances in all.
+
 **The peaking control buys little.** The cross-coupled pair with switched source capacitors cancels about
 25 fF of each output's 108 fF at setting 3, and 25 fF at setting 2. At tt the receiver gives 1050 MHz at
 setting 3 without it and 1090 MHz with it. Settings 0 to 2 stay at 1520, 1210 and 1190 MHz. Peaking is at
@@ -289,6 +317,21 @@ Failures met while building it:
 - **The fine gate filter peaked the AC response.** At 400 kHz it added lag to the dark loop at 100 kHz
   to 1 MHz, and peaking at setting 3 rose to 0.51 dB (ac, tt). At 2 MHz it is 0.29 dB, and its
   diode-side noise is still out of band.
+
+The servo was built against the first cut's input stage. With the reworked stage in place it failed
+again, and these changes followed:
+
+- **The sense pair's gate capacitance made a pole at 2 MHz.** Behind 200 kOhm, the 8 um by 4 um pair
+  devices put a pole near 2 MHz. With the mean present the loop crosses at 1 to 3 MHz on the reworked
+  stage, whose transimpedance is twice the first cut's, and the margin fell to 14 to 33 deg at every
+  corner (the whole ``signoff run`` of commit 1403774). At 2 um by 4 um the pole is near 8 MHz and the
+  margin is 57 to 99 deg.
+- **The coarse source turned on in the dark at ss_cold.** Its threshold comes from the bias block and
+  falls by about a third at ss_cold, while the dark current the servo must carry rises there, so the
+  loop gain in the dark rose 25 times and the AC response peaked by 3.7 dB near 1 MHz at setting 3 (ac,
+  ss_cold). The threshold is now 30 uA of Ic at tt, the tail 55 uA so that the mean still fits, and the
+  sink turns on below 1 uA of Ic. The input stage's IN sink was sized so that the dark current is 4 to
+  17 uA over the corners.
 
 Gain stage and output buffer
 ----------------------------

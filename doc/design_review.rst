@@ -111,3 +111,110 @@ Second review
      - Fixed. The servo loop is swept from 1 Hz at every setting, dark and with a 0.25 mA mean, and a
        sweep with no crossing fails.
      - ``stability`` bench (``dc_loop`` figures).
+
+Review of the first cut
+-----------------------
+
+The first cut was read by one reviewer who had no part in it, and a noise study of its input stage ran
+scratch variants. The reworked input stage was then read again by a reviewer who had no part in it,
+given the specification, the design notes and the netlists. That reviewer worked cases through the
+schematic at the five corners and two crossings with single benches and scratch decks, before the stage
+was drawn. Its cases are numbered C1 to C7 below. The servo it read was the first cut's, which was
+replaced at the same time, so C1 and C2 were checked again on the new servo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1. The input stage's topology could not meet the noise row (367 nA at tt, 424 nA at ff_hot).
+       Nearly every term scaled with MN1A's transconductance, and the booster's gain was 1.2 to 2 with
+       its pair in triode.
+     - Serious
+     - The booster is a PMOS pair on a mirror load, with a level-shift follower to MN1A's gate and its
+       second gate on a filtered reference. Its gain is 10.7 to 13.0 over corners, so MN1A runs at
+       0.83 mS with the same input impedance. MN1B's gate sits on a replica bias. Attempts 4 to 6 are
+       in the design notes.
+     - ``noise`` at every corner on the extracted stage. ``op`` rows ``booster_gain`` and
+       ``pair_margin`` at every corner.
+   * - F2. Stepping into setting 0 with light present blinded the receiver for 2 to 3 us, because the
+       servo's setting-0 boost was a sixfold copy of its output.
+     - Serious
+     - The servo has no switched boost. The input stage switches its own setting-0 currents in pairs
+       (an IN sink with three copies of MN1A, three copies of MN1B with an F sink), so GA and F keep
+       their levels across the step.
+     - ``gain_step`` bench and its rows ``gain_step_settle`` and ``gain_step_offset``, every corner.
+   * - F3. Balance missed 1 dB at ff_hot with no mismatch (1.32 dB).
+     - Serious
+     - The booster is saturated at every corner, and MF was widened to centre the balance over
+       temperature, since MN1A and MN1B run at different inversion levels.
+     - ``balance_corners`` rows at every corner.
+   * - F4. The source-only servo ran out of range under mismatch at ss_cold.
+     - Serious
+     - The servo drives both ways: a fine source carries the dark current, a coarse source the mean
+       photocurrent and a sink takes current out of IN where mismatch asks for it.
+     - ``servo_reserve`` row, 20 mismatch samples at ss_cold.
+   * - F5. The servo amplifier had almost no gain at ff_hot and left up to 30 mV of offset.
+     - Serious
+     - The amplifier's mirror is cascoded on its output side and its filter node is held near a
+       reference that tracks the mirror, so every servo device stays saturated.
+     - ``powerup_offset_mismatch`` row, 20 samples at ff_hot and ss_cold.
+   * - Minor: the decoder and gain block benches were not run by CI.
+     - Minor
+     - Rows on their figures: edges, delay, glitch count, gain, bandwidths, output common mode and
+       sink margin.
+     - ``decoder`` and ``gain_block`` rows, every corner.
+   * - Minor: the source-side loop check only printed when it reached unity.
+     - Minor
+     - It failed the bench at first. The rework then put MP2B's gate on a filtered reference, so that
+       loop no longer exists and its check was removed with it.
+     - ``stability`` bench.
+   * - Minor: power-up, power and AC sweep benches kept a failed measurement's old value.
+     - Minor
+     - Each measurement is checked and a failure stops the bench with no figure.
+     - The benches themselves.
+   * - Minor: power was measured in the dark only.
+     - Minor
+     - The power bench also prints the power with 0.25 and 0.5 mA of mean photocurrent. The row stays
+       idle power at tt, as the specification gives it.
+     - ``power`` bench.
+   * - Minor: three bias outputs were unused.
+     - Minor
+     - Removed. The start-up bench still loads each output with a diode rather than its real stage.
+     - ``startup`` bench.
+   * - C1. Stepping between settings 0 and 1 with 0.25 mA of light turned MN1A off.
+     - Serious
+     - Fixed with F2 above. A residual offset is left by the servo's finite gain at setting 0, see the
+       pending list.
+     - ``gain_step`` rows.
+   * - C2. The first cut's servo ran out near 0.37 mA of DC light at ss_hot.
+     - Serious
+     - The new servo's coarse source carries the mean photocurrent. The rows use means up to 0.25 mA,
+       and the datasheet states the range.
+     - ``compress`` and ``gain_step`` benches at 0.25 mA, every corner.
+   * - C3. Balance over 20 mismatch samples reached 1.46 dB at ss_cold, where the locked rows do not
+       look, because the servo turns the gain stage's offset into an MN1A current error.
+     - Serious
+     - A project row now draws the 20 samples at ss_cold. See the pending list for its figure.
+     - ``balance_cold_mismatch`` row.
+   * - C4. At setting 0 the level-shift source XMPFS left saturation at ss_hot (-19 mV).
+     - Serious
+     - The setting-0 copies of MN1A keep MN1A's density, so GA no longer rises at setting 0.
+     - ``op`` margins (setting 3).
+   * - C5. The noise expression left out the servo's output device, which grows with light.
+     - Minor
+     - The servo's share in the dark is in the design notes, and the datasheet gives the noise as a
+       dark figure.
+     - ``noise`` bench shares.
+   * - C6. The regulation loop was checked only in the dark, and its margin falls with light.
+     - Minor
+     - The stability bench also breaks the regulation loop with 0.25 mA of mean photocurrent at every
+       setting.
+     - ``regulation_stability`` row.
+   * - C7. The mean photocurrent shifts balance by up to 0.5 dB.
+     - Minor
+     - No change. It is within the balance rows' margin at 0.25 mA.
+     - Not covered by a row.
