@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/pontia.toml
-BENCHES := ac ac_cpd2p5 noise compress power receive prbs balance stability startup powerup op
+BENCHES := ac ac_cpd2p5 noise compress power receive prbs balance balance_corners stability startup powerup op decoder gain_block gain_step
 
 .PHONY: test unit signoff typical decoder crossings layout clean
 
@@ -16,7 +16,7 @@ signoff:
 
 # Every bench at the typical corner, then the table of rows. A bench whose row is missed still
 # prints its line, and the target fails at the end, after the table.
-typical:
+typical: layout
 	@mkdir -p build
 	@failed=""; for bench in $(BENCHES); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt > build/typical.$$bench.log 2>&1 || failed="$$failed $$bench"; \
@@ -32,7 +32,7 @@ decoder:
 CROSSINGS := ff_1v14_hot ss_1v26_cold ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSSING_BENCHES := startup decoder op balance_corners gain_block ac
 
-crossings:
+crossings: layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@python3 tools/crossings.py --runs build/crossings --start
 	@failed=""; for crossing in $(CROSSINGS); do \

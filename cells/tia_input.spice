@@ -37,8 +37,12 @@ XMLA D2A D2B VSS VSS sg13_lv_nmos w=48u l=0.6u ng=8
 * once the outputs no longer roll off, at settings 0 to 2. There the booster's gain is cut by a third,
 * and at setting 0 by two thirds, which keeps the regulation loop's margin with four times the input
 * devices' current.
+* XRA1 carries about 25 uA from D2B to D2A, so its switch moves the pair's balance. XRSA1 and XCSA1
+* slow the switch's gate to about 0.3 us, which keeps the step's output offset in a 100 ns window small.
 XRA1 D2A A1 VSS rppd w=1u l=15.4u b=0                      ; 4 kOhm at settings 0 to 2
-XSA1 A1 SW1 D2B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XSA1 A1 SA1G D2B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XRSA1 SW1 SA1G VSS rppd w=0.5u l=192u b=0                  ; 100 kOhm
+XCSA1 VSS SA1G VSS VSS sg13_lv_nmos w=14u l=14u ng=2       ; 3 pF
 XRA0 D2A A0 VSS rppd w=1u l=7.7u b=0                       ; 2 kOhm more at setting 0
 XSA0 A0 SW3 D2B VSS sg13_lv_nmos w=4u l=0.13u ng=1
 

@@ -34,7 +34,9 @@ DEVICES = [
     ("MLB",    "nmos", 48.0,  0.6,   8,   2,     "D2B D2B VSS VSS"),
     ("MLA",    "nmos", 48.0,  0.6,   8,   2,     "D2A D2B VSS VSS"),
     ("RA1",    "rppd", 1.0,   15.4,  1,   1,     "D2A A1 VSS"),
-    ("SA1",    "nmos", 4.0,   0.13,  1,   1,     "A1 SW1 D2B VSS"),
+    ("SA1",    "nmos", 4.0,   0.13,  1,   1,     "A1 SA1G D2B VSS"),
+    ("RSA1",   "rppd", 0.5,   192.0, 1,   6,     "SW1 SA1G VSS"),
+    ("CSA1",   "nmos", 14.0,  14.0,  2,   2,     "VSS SA1G VSS VSS"),
     ("RA0",    "rppd", 1.0,   7.7,   1,   1,     "D2A A0 VSS"),
     ("SA0",    "nmos", 4.0,   0.13,  1,   1,     "A0 SW3 D2B VSS"),
     # level shift
@@ -89,7 +91,7 @@ DEVICES = [
 
 # Long bars are cut into a chain of shorter ones, so that the rows stay low. Each cut adds two
 # contact heads of 70 Ohm at 0.5 um, under 1% of these values.
-SERIES = ("RTF", "RX", "RREF", "RRF", "RGB", "RGB0")
+SERIES = ("RTF", "RX", "RREF", "RRF", "RGB", "RGB0", "RSA1")
 
 # FLOOR PLAN
 # Rows from the bottom up, each centred on x = 0; a name takes one of its device's units, and a
@@ -146,6 +148,10 @@ ROWS = [
     ("res", "RGB0 " * 11),
     ("ptap", "VSS"),
     ("mos", "CGB0 CGB0 CGB0 CGB0"),
+    ("ptap", "VSS"),
+    ("res", "RSA1 " * 6),
+    ("ptap", "VSS"),
+    ("mos", "CSA1 CSA1"),
     ("ptap", "VSS"),
 ]
 
