@@ -479,9 +479,13 @@ its sources and drains on Metal1 up to Metal2 tracks above the fingers and its g
 the gate straps, so no Metal2 lies over the fingers. Metal3 trunks join the tracks of one net across the
 rows.
 
-The cell is 92.9 um wide and 347.5 um tall (32,264 um2). ``signoff run signoff/tia_input.toml`` passes
-DRC, LVS, extraction (1,306 fF of wiring), the layout fault and the stage-alone row, which gives
-65.9 dBOhm at tt, 66.4 at ss_cold and 65.3 at ff_hot against 56 dBOhm.
+The cell is 74.3 um wide and 491.0 um tall (36,491 um2). ``signoff run signoff/tia_input.toml`` passes
+DRC, LVS, extraction (1,480 fF of wiring), the layout fault and the stage-alone row, which gives
+65.7 dBOhm at tt against 56 dBOhm (``signoff run`` at commit ca802c3). The figures and the floor
+plan below were first taken on the drawing of commit f8ee87e, which was 92.9 um by 347.5 um. Since then
+the setting-0 copies of MN1A (MN1A0, SA0S) joined row 6, the booster gain switch SA1 and its gate filter
+(RSA1, CSA1) and the second MN1B filter (RGB0, CGB0) were added at the top, and the tail rows went to
+8 um fingers with a tie row between them.
 
 Floor plan, from the bottom up:
 
@@ -519,7 +523,7 @@ We matched as follows:
 - MN1B and its replica MRB are side by side at the centre of their row, with the same 0.13 um length,
   and MN1B0 sits outside them. MRB's fingers are 8.17 um against MN1B's 7 um, as the schematic gives.
 - MPR sits between the two halves of MPRB.
-- The tail, MPD and MPFS share one row of 4 um fingers, MPD on the axis.
+- The tail, MPD and MPFS share 8 um fingers, MPD on the axis.
 - The output loads lie at both ends of the gain segments in the order P N ... N P.
 - The peaking pair, its switches and its capacitors are mirrored about the axis.
 - Each matched pair of nets (D2A/D2B, S2DP/S2DN, XP/XN, the capacitor nodes and the segment
@@ -609,10 +613,10 @@ ss_cold, run as a check, gives 821 MHz at setting 3 and 1.17 dB of peaking at se
 0.69 dB on the schematic). The other corners, the mismatch samples and the other benches have not been
 run on the extracted stage.
 
-**The op bench stops on the extracted stage.** It reads currents and saturation margins through the
+**The op bench stopped on the extracted stage.** It read currents and saturation margins through the
 schematic's instance names (``xmn1a``, ``xmp2a`` and others), which the flat extracted netlist does
-not keep, so ngspice stops with "no such device" at tt and the rows on the standing servo current, the
-booster's margin and the booster's gain get no figure while the layout key is set.
+not keep, so ngspice stopped with "no such device". The op bench now finds the stage's devices by their
+terminals (see Benches).
 
 Magic extracts each rppd body as a floating net of its own, which signoff ties off through 1e15 Ohm, so
 the coupling of wires over a resistor body does not reach its ends.

@@ -202,8 +202,9 @@ replaced at the same time, so C1 and C2 were checked again on the new servo.
      - ``balance_cold_mismatch`` row.
    * - C4. At setting 0 the level-shift source XMPFS left saturation at ss_hot (-19 mV).
      - Serious
-     - The setting-0 copies of MN1A keep MN1A's density, so GA no longer rises at setting 0.
-     - ``op`` margins (setting 3).
+     - The setting-0 copies of MN1A keep MN1A's density, so GA no longer rises at setting 0. A scratch
+       copy of the op bench at setting 0 and ss_hot gives the source 66 mV and the tail 57 mV.
+     - Not covered by a row. The op bench's rows run at setting 3.
    * - C5. The noise expression left out the servo's output device, which grows with light.
      - Minor
      - The servo's share in the dark is in the design notes, and the datasheet gives the noise as a
