@@ -5,12 +5,13 @@ This file is written by ``tools/crossings.py`` from the runs of ``make crossings
 
 CI signs off five corners. The specification's ranges also allow corners in which supply, temperature
 and the passives do not move with the process, and we run each block's shortest bench once at each of
-them, outside CI. Every figure below is from the schematic.
+them, outside CI. The input stage is simulated from its extracted layout and every other block from
+its schematic.
 
 Run
 ---
 
-The run was made at commit ``95be0a0`` by ``make crossings``. For each crossing it ran::
+The run was made at commit ``bd1b261`` by ``make crossings``. For each crossing it ran::
 
    signoff sim tools/crossings.toml startup decoder op balance_corners gain_block ac --corner CROSSING --samples 0
 
@@ -45,45 +46,40 @@ Rows
 Each entry is the row's figure at that crossing, as signoff judged it. A row that signoff did not
 find met is marked with its status.
 
-=========================  =============================  ====================  ===================  ==================  ====================  ==================  ====================
-Row                        Limit                          ff_1v14_hot           ss_1v26_cold         ss_bcs_cold         ss_bcs_hot            ff_wcs_cold         ff_wcs_hot
-=========================  =============================  ====================  ===================  ==================  ====================  ==================  ====================
-``zt_max``                 at least 60 dBOhm              62.52                 64.973               62.014              62.206                65.5                65.731
-``bw_g0``                  at least 700 MHz               1350.5                1301.9               1398.9              1327.8                1326.3              1258.7
-``bw_g1``                  at least 700 MHz               1330.7                1285.4               1376                1295                  1312.4              1249.1
-``bw_g2``                  at least 700 MHz               1220                  1192.2               1277.6              1188.5                1216.8              1143
-``bw_g3``                  at least 700 MHz               964.53                939.77               1040.3              961.17                942.18              872.26
-``peaking_g0``             at most 1.5 dB                 0.17788               0.1942               0.17852             0.23501               0.21007             0.18837
-``peaking_g1``             at most 1.5 dB                 0.11723               0.1283               0.12065             0.18023               0.13469             0.11968
-``peaking_g2``             at most 1.5 dB                 0.13736               0.16337              0.14389             0.20136               0.178               0.15806
-``peaking_g3``             at most 1.5 dB                 0.18156               0.25634              0.19935             0.24852               0.29815             0.25696
-``gain_range``             at least 18 dB                 19.717                20.587               19.29               18.718                21.295              20.9
-``startup``                at most 10 us                  2.5375                2.2803               1.6805              2.5845                2.2165              2.3054
-``servo_standing``         at least 2 uA                  16.585                10.758               9.3532              11.705                13.208              23.212
-``pair_margin``            at least 50 mV                 **-88.065** (missed)  **45.805** (missed)  **25.41** (missed)  **-123.56** (missed)  **18.33** (missed)  **-68.154** (missed)
-``balance_gain_corners``   at most 1 dB                   **1.7137** (missed)   **1.0213** (missed)  0.39809             0.73069               0.9437              0.36012
-``balance_phase_corners``  at most 10 deg                 4.138                 4.5907               4.1115              4.3045                4.6652              4.6151
-``decoder_failures``       at most 0 count                0                     0                    0                   0                     0                   0
-``decoder_edge``           at most 150 ps                 57                    62                   76                  83                    45                  50
-``decoder_delay``          at most 2000 ps                481                   596                  761                 734                   406                 409
-``gain_stage_gain``        at least 4 dB                  4.786                 7.2031               5.4793              4.3798                7.546               6.4706
-``gain_stage_bandwidth``   at least 2.5 GHz               4.308                 3.81                 4.3286              4.1817                3.9158              3.8616
-``buffer_bandwidth``       at least 2.5 GHz               3.4592                4.0877               4.0559              3.277                 4.2707              3.4653
-``output_common_mode``     at least 0.25, at most 0.65 V  0.47231               0.40276              0.33516             0.38329               0.48886             0.54161
-``buffer_sink_margin``     at least 0.05 V                0.21777               0.22405              0.15645             0.12465               0.31287             0.28708
-=========================  =============================  ====================  ===================  ==================  ====================  ==================  ====================
+=========================  =============================  ===========  ===================  ===========  ===================  ===========  ==========
+Row                        Limit                          ff_1v14_hot  ss_1v26_cold         ss_bcs_cold  ss_bcs_hot           ff_wcs_cold  ff_wcs_hot
+=========================  =============================  ===========  ===================  ===========  ===================  ===========  ==========
+``zt_max``                 at least 60 dBOhm              70.078       71.999               69.085       69.324               72.397       72.904
+``bw_g0``                  at least 700 MHz               1794.3       1632.8               1688.7       1630.7               1739         1716.8
+``bw_g1``                  at least 700 MHz               1034.7       995.39               1004.7       928.87               1064.5       1025.2
+``bw_g2``                  at least 700 MHz               942.31       926.61               943.02       859.3                976.9        923.24
+``bw_g3``                  at least 700 MHz               888.25       884.96               911.02       821.13               921.78       848.06
+``peaking_g0``             at most 1.5 dB                 0.1963       0.74212              0.71604      0.29851              0.49874      0.32921
+``peaking_g1``             at most 1.5 dB                 0.07         0.48965              0.29855      0.10915              0.30761      0.05911
+``peaking_g2``             at most 1.5 dB                 0.11855      0.19634              0.11532      0.15673              0.17956      0.10116
+``peaking_g3``             at most 1.5 dB                 0.19155      0.91716              0.86108      0.28705              0.58174      0.20574
+``gain_range``             at least 18 dB                 19.783       20.941               19.663       18.973               21.52        20.76
+``startup``                at most 10 us                  1.4814       1.5013               1.2505       1.4995               1.4663       1.2264
+``servo_standing``         at least 2 uA                  6.6108       15.395               21.148       15.697               9.2579       3.2341
+``pair_margin``            at least 50 mV                 76.682       174.36               102.91       **31.682** (missed)  224.69       163.01
+``booster_gain``           at least 4 V/V                 10.445       13.579               12.912       10.301               12.749       11.429
+``balance_gain_corners``   at most 1 dB                   0.33713      **1.0278** (missed)  0.49113      0.34733              0.84909      0.19068
+``balance_phase_corners``  at most 10 deg                 2.7062       3.3247               2.9207       2.9663               3.0916       3.0591
+``decoder_failures``       at most 0 count                0            0                    0            0                    0            0
+``decoder_edge``           at most 150 ps                 57           62                   76           83                   45           50
+``decoder_delay``          at most 2000 ps                481          596                  761          734                  406          409
+``gain_stage_gain``        at least 4 dB                  4.786        7.2031               5.4793       4.3798               7.546        6.4706
+``gain_stage_bandwidth``   at least 2.5 GHz               4.308        3.81                 4.3286       4.1817               3.9158       3.8616
+``buffer_bandwidth``       at least 2.5 GHz               3.4592       4.0877               4.0559       3.277                4.2707       3.4653
+``output_common_mode``     at least 0.25, at most 0.65 V  0.47231      0.40276              0.33516      0.38329              0.48886      0.54161
+``buffer_sink_margin``     at least 0.05 V                0.21777      0.22405              0.15645      0.12465              0.31287      0.28708
+=========================  =============================  ===========  ===================  ===========  ===================  ===========  ==========
 
 Misses and failures
 -------------------
 
-- ``pair_margin`` at ff_1v14_hot: -88.065 mV against at least 50 mV (missed on the schematic)
-- ``pair_margin`` at ss_1v26_cold: 45.805 mV against at least 50 mV (missed on the schematic)
-- ``pair_margin`` at ss_bcs_cold: 25.41 mV against at least 50 mV (missed on the schematic)
-- ``pair_margin`` at ss_bcs_hot: -123.56 mV against at least 50 mV (missed on the schematic)
-- ``pair_margin`` at ff_wcs_cold: 18.33 mV against at least 50 mV (missed on the schematic)
-- ``pair_margin`` at ff_wcs_hot: -68.154 mV against at least 50 mV (missed on the schematic)
-- ``balance_gain_corners`` at ff_1v14_hot: 1.7137 dB against at most 1 dB (missed on the schematic)
-- ``balance_gain_corners`` at ss_1v26_cold: 1.0213 dB against at most 1 dB (missed on the schematic)
+- ``pair_margin`` at ss_bcs_hot: 31.682 mV against at least 50 mV (missed on the schematic)
+- ``balance_gain_corners`` at ss_1v26_cold: 1.0278 dB against at most 1 dB (missed on the schematic)
 
 Bench figures
 -------------
@@ -96,21 +92,18 @@ Every figure that each bench printed, as signoff read it.
 =======================  ===========  ============  ===========  ==========  ===========  ==========
 Figure                   ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold  ff_wcs_hot
 =======================  ===========  ============  ===========  ==========  ===========  ==========
-``settle_us``            2.5375       2.2803        1.6805       2.5845      2.2165       2.3054
-``settle_fast_us``       2.5375       2.2803        1.6805       2.5845      2.2165       2.3054
+``settle_us``            1.4814       1.5013        1.2505       1.4995      1.4663       1.2264
+``settle_fast_us``       1.4814       1.5013        1.2505       1.4995      1.4663       1.2264
 ``settle_slow_us``       0            0             0            0           0            0
-``ibn_tia1_ua``          28.255       13.398        16.576       27.033      14.091       22.467
-``ibn_tia2_ua``          28.255       13.398        16.576       27.033      14.091       22.467
-``ibn_tia3_ua``          28.255       13.398        16.576       27.033      14.091       22.467
-``ibp_tia1_ua``          28.554       13.539        16.674       27.12       14.279       22.813
-``ibp_tia2_ua``          28.554       13.539        16.674       27.12       14.279       22.813
-``ibn_gain1_ua``         28.255       13.398        16.576       27.033      14.091       22.467
-``ibn_gain2_ua``         28.255       13.398        16.576       27.033      14.091       22.467
-``ibn_bufp_ua``          28.255       13.398        16.576       27.033      14.091       22.467
-``ibn_bufn_ua``          28.255       13.398        16.576       27.033      14.091       22.467
-``idd_ua``               275.98       131.13        161.88       263.61      138.06       219.78
-``startup_leak_ua``      0.0098182    6.3441e-07    4.9091e-07   0.00061725  4.3345e-05   0.011614
-``startup_detector_ua``  0.31855      0.43568       0.32744      0.23818     0.53925      0.39848
+``ibp_tia1_ua``          28.581       13.541        16.676       27.126      14.285       22.832
+``ibp_tia2_ua``          28.581       13.541        16.676       27.126      14.285       22.832
+``ibn_gain1_ua``         28.282       13.4          16.578       27.039      14.098       22.487
+``ibn_gain2_ua``         28.282       13.4          16.578       27.039      14.098       22.487
+``ibn_bufp_ua``          28.282       13.4          16.578       27.039      14.098       22.487
+``ibn_bufn_ua``          28.282       13.4          16.578       27.039      14.098       22.487
+``idd_ua``               191.39       90.95         112.18       182.55      95.826       152.5
+``startup_leak_ua``      0.009817     6.3442e-07    4.9092e-07   0.00061727  4.334e-05    0.011612
+``startup_detector_ua``  0.3186       0.43572       0.32748      0.23823     0.53929      0.39852
 =======================  ===========  ============  ===========  ==========  ===========  ==========
 
 ``decoder``
@@ -137,31 +130,40 @@ Figure                ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_wcs
 ``op``
 ~~~~~~
 
-=======================  ===========  ============  ===========  ==========  ===========  ==========
-Figure                   ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold  ff_wcs_hot
-=======================  ===========  ============  ===========  ==========  ===========  ==========
-``in_v``                 0.39934      0.25758       0.24911      0.33942     0.28092      0.4262
-``s2d_cm_v``             0.91228      1.1158        0.99907      0.94683     1.1035       1.0237
-``s2d_offset_mv``        6.5709       0.74109       1.0062       2.54        1.0865       2.9955
-``out_cm_v``             0.38444      0.48842       0.3724       0.30772     0.56585      0.51063
-``out_offset_mv``        -11.444      -1.1891       -1.4628      -4.0493     -1.8568      -5.6783
-``servo_ua``             16.585       10.758        9.3532       11.705      13.208       23.212
-``mn1a_ua``              476.83       255.78        303.02       407.71      277.47       410.86
-``mn1b_ua``              490.79       257.09        305.19       413.1       279.4        416.1
-``margin_mn1a_mv``       343.21       753.71        640.57       446.22      712.17       432.94
-``margin_mn1b_mv``       337.91       754.54        642.43       445.81      712.26       430.91
-``margin_mf_mv``         556.47       891.76        774.91       628.06      862.07       657.4
-``margin_mp2a_mv``       -88.065      45.805        25.41        -41.451     18.33        -68.154
-``margin_mp2b_mv``       -39.587      78.441        60.095       7.6702      51.664       -19.608
-``margin_tail_mv``       -71.183      155.41        31.98        -123.56     240.74       47.533
-``margin_servo_mv``      582.24       898.14        789.26       649.95      870.76       664.22
-``margin_follower_mv``   559.41       644.39        633.99       641.21      558.89       560.6
-``margin_sink_mv``       92.666       330.53        203.52       18.736      407.22       243.35
-``pair_margin_mv``       -88.065      45.805        25.41        -123.56     18.33        -68.154
-``mn1a_gate_over_in``    1.3998       2.3996        2.1101       1.8733      2.3686       1.7185
-``mn1b_gate_over_in``    1.2298       2.3586        2.0276       1.6189      2.3341       1.6618
-``mn1b_source_over_in``  0.37983      0.53128       0.4684       0.48799     0.54617      0.45349
-=======================  ===========  ============  ===========  ==========  ===========  ==========
+=======================================  ===========  ============  ===========  ==========  ===========  ==========
+Figure                                   ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold  ff_wcs_hot
+=======================================  ===========  ============  ===========  ==========  ===========  ==========
+``in_v``                                 0.31027      0.30555       0.25834      0.28147     0.33545      0.35808
+``s2d_cm_v``                             1.018        1.1519        1.054        1.0398      1.1315       1.1155
+``s2d_offset_mv``                        -0.19743     -0.050858     -0.13008     -0.10949    -0.11614     -0.19553
+``out_cm_v``                             0.38262      0.48808       0.37177      0.30617     0.56547      0.50929
+``out_offset_mv``                        0.34056      0.081986      0.19051      0.17493     0.199        0.36795
+``servo_ua``                             6.6108       15.395        21.148       15.697      9.2579       3.2341
+``servo_fine_ua``                        6.6753       15.395        21.148       15.699      9.2581       3.3587
+``servo_coarse_ua``                      0.040288     6.2237e-06    2.5711e-05   0.0065635   6.9533e-05   0.033734
+``servo_sink_ua``                        0.10474      7.9519e-06    7.5494e-06   0.0083833   0.00027286   0.15835
+``servo_reserve_ua``                     42.352       32.386        42.012       49.465      27.374       31.851
+``servo_control_ua``                     5.1823       14.647        22.169       15.361      7.2907       2.1941
+``servo_filter_v``                       0.34874      0.48397       0.51023      0.475       0.38637      0.30923
+``margin_servo_pair_mv``                 337.59       447.38        308.93       228.02      529.06       495.46
+``margin_servo_tail_mv``                 -17.262      46.511        20.203       -33.608     59.053       15.434
+``margin_servo_mirror_mv``               32.959       197.96        203.73       99.233      132.31       22.462
+``margin_servo_cascode_mv``              31.538       105.67        123.91       93.95       72.014       7.3335
+``margin_servo_control_mv``              457.97       452.25        287.14       265.35      597.36       630.96
+``margin_servo_transconductor_tail_mv``  48.876       57.126        58.762       44.279      56.633       56.409
+``margin_servo_pull_mv``                 509.07       337           143.5        193.5       562.75       723.96
+``margin_servo_mv``                      596.57       639.36        525.88       504.56      692.78       711.92
+``servo_margin_mv``                      -17.262      46.511        20.203       -33.608     56.633       7.3335
+``margin_follower_mv``                   555.06       644.08        633.78       640.59      558.19       558.76
+``margin_sink_mv``                       96.533       330.81        203.7        19.262      407.82       244.86
+``booster_gain``                         10.445       13.579        12.912       10.301      12.749       11.429
+``mn1b_gate_over_in``                    0.07633      0.12235       0.095545     0.070257    0.11809      0.097358
+``mn1b_source_over_in``                  4.9004       6.7976        6.1053       4.6954      6.4992       5.6605
+``mn1a_ua``                              92.278       66.001        62.779       74.002      80.103       90.322
+``mn1b_ua``                              92.074       65.957        62.644       73.891      80.004       90.157
+``margin_mn1a_mv``                       514.54       705.78        656.03       584.06      638.96       566.62
+``margin_mn1b_mv``                       623.2        816.43        766.29       692.2       750.4        673.64
+=======================================  ===========  ============  ===========  ==========  ===========  ==========
 
 ``balance_corners``
 ~~~~~~~~~~~~~~~~~~~
@@ -169,8 +171,8 @@ Figure                   ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_
 ===================  ===========  ============  ===========  ==========  ===========  ==========
 Figure               ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold  ff_wcs_hot
 ===================  ===========  ============  ===========  ==========  ===========  ==========
-``gain_error_db``    1.7137       1.0213        0.39809      0.73069     0.9437       0.36012
-``phase_error_deg``  4.138        4.5907        4.1115       4.3045      4.6652       4.6151
+``gain_error_db``    0.33713      1.0278        0.49113      0.34733     0.84909      0.19068
+``phase_error_deg``  2.7062       3.3247        2.9207       2.9663      3.0916       3.0591
 ===================  ===========  ============  ===========  ==========  ===========  ==========
 
 ``gain_block``
@@ -211,17 +213,17 @@ Figure                  ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_w
 ==================  ===========  ============  ===========  ==========  ===========  ==========
 Figure              ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold  ff_wcs_hot
 ==================  ===========  ============  ===========  ==========  ===========  ==========
-``zt100_g0_dbohm``  42.803       44.386        42.723       43.488      44.205       44.832
-``bw_g0_mhz``       1350.5       1301.9        1398.9       1327.8      1326.3       1258.7
-``peak_g0_db``      0.17788      0.1942        0.17852      0.23501     0.21007      0.18837
-``zt100_g1_dbohm``  49.283       51.018        49.166       49.855      50.914       51.463
-``bw_g1_mhz``       1330.7       1285.4        1376         1295        1312.4       1249.1
-``peak_g1_db``      0.11723      0.1283        0.12065      0.18023     0.13469      0.11968
-``zt100_g2_dbohm``  55.787       57.773        55.507       56.061      57.861       58.352
-``bw_g2_mhz``       1220         1192.2        1277.6       1188.5      1216.8       1143
-``peak_g2_db``      0.13736      0.16337       0.14389      0.20136     0.178        0.15806
-``zt100_g3_dbohm``  62.52        64.973        62.014       62.206      65.5         65.731
-``bw_g3_mhz``       964.53       939.77        1040.3       961.17      942.18       872.26
-``peak_g3_db``      0.18156      0.25634       0.19935      0.24852     0.29815      0.25696
-``range_db``        19.717       20.587        19.29        18.718      21.295       20.9
+``zt100_g0_dbohm``  50.295       51.058        49.422       50.351      50.877       52.144
+``bw_g0_mhz``       1794.3       1632.8        1688.7       1630.7      1739         1716.8
+``peak_g0_db``      0.1963       0.74212       0.71604      0.29851     0.49874      0.32921
+``zt100_g1_dbohm``  56.237       57.843        55.702       56.295      57.717       58.451
+``bw_g1_mhz``       1034.7       995.39        1004.7       928.87      1064.5       1025.2
+``peak_g1_db``      0.07         0.48965       0.29855      0.10915     0.30761      0.05911
+``zt100_g2_dbohm``  63.413       65.123        62.634       63.117      65.228       65.914
+``bw_g2_mhz``       942.31       926.61        943.02       859.3       976.9        923.24
+``peak_g2_db``      0.11855      0.19634       0.11532      0.15673     0.17956      0.10116
+``zt100_g3_dbohm``  70.078       71.999        69.085       69.324      72.397       72.904
+``bw_g3_mhz``       888.25       884.96        911.02       821.13      921.78       848.06
+``peak_g3_db``      0.19155      0.91716       0.86108      0.28705     0.58174      0.20574
+``range_db``        19.783       20.941        19.663       18.973      21.52        20.76
 ==================  ===========  ============  ===========  ==========  ===========  ==========

@@ -89,3 +89,18 @@ def test_commit_is_recorded_before_the_runs(tmp_path):
     result, text = write_document(tmp_path, ["cold_low"], runs)
     assert result.returncode == 0
     assert f"commit ``{head.stdout.strip()}" in text
+
+
+def test_summary_cut_short_keeps_its_figures(tmp_path):
+    runs, _ = copied_runs(tmp_path)
+    log = runs / "cold_low.log"
+    log.write_text(log.read_text().replace("op cold_low: pair_margin_mv=-12.5, in_v=0.34",
+                                           "op cold_low: pair_margin_mv=-12.5, in_v=0.34 and 9 more"))
+    result, text = write_document(tmp_path, ["cold_low"], runs)
+    assert result.returncode == 0, result.stderr
+    assert table_line(text, "``in_v``") == ["``in_v``", "0.34"]
+    assert "- ``op`` at cold_low" not in text
+
+    log.write_text(log.read_text().replace("in_v=0.34 and 9 more", "in_v=0.34 and more"))
+    result, text = write_document(tmp_path, ["cold_low"], runs)
+    assert "- ``op`` at cold_low: pair_margin_mv=-12.5, in_v=0.34 and more" in text

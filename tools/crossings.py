@@ -16,6 +16,7 @@ BLOCKS = {
     "ac": "the whole receiver",
 }
 FIGURE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*=\S+$")
+MORE = re.compile(r"^(\S+) and \d+ more$")
 
 
 class RunError(RuntimeError):
@@ -72,6 +73,10 @@ def read_summaries(path, crossing, benches):
             prefix = f"{bench} {crossing}: "
             if line.startswith(prefix):
                 pieces = line[len(prefix):].split(", ")
+                # signoff cuts a long summary line short with "and N more"; the figures before it stand.
+                cut = MORE.match(pieces[-1])
+                if cut:
+                    pieces[-1] = cut.group(1)
                 if all(FIGURE.match(piece) for piece in pieces):
                     summaries[bench] = (dict(piece.split("=", 1) for piece in pieces), "")
                 else:
@@ -112,7 +117,8 @@ def document(crossings, benches, corners, results, failed_runs, commit, command)
              "This file is written by ``tools/crossings.py`` from the runs of ``make crossings``. Do not edit it.", "",
              "CI signs off five corners. The specification's ranges also allow corners in which supply, temperature",
              "and the passives do not move with the process, and we run each block's shortest bench once at each of",
-             "them, outside CI. Every figure below is from the schematic.", "",
+             "them, outside CI. The input stage is simulated from its extracted layout and every other block from",
+             "its schematic.", "",
              "Run", "---", "",
              f"The run was made at commit ``{commit}`` by ``{command}``. For each crossing it ran::", "",
              f"   signoff sim tools/crossings.toml {' '.join(benches)} --corner CROSSING --samples 0", ""]
