@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pontia.toml
 BENCHES := ac ac_cpd2p5 noise compress power receive prbs balance balance_corners stability startup powerup op decoder gain_block gain_step
 
-.PHONY: test unit signoff typical decoder crossings layout clean
+.PHONY: test unit signoff typical decoder crossings layout flow clean
 
 # CI entry point
 test: unit layout signoff
@@ -43,6 +43,11 @@ crossings: layout
 	python3 tools/crossings.py --config tools/crossings.toml --runs build/crossings --crossings $(CROSSINGS) \
 	    --benches $(CROSSING_BENCHES) --command "make crossings" doc/crossings.rst || exit 1; \
 	if [ -n "$$failed" ]; then echo "missed or failed:$$failed (logs in build/crossings/CROSSING.log)"; exit 1; fi
+
+# The decoder through the stock OpenROAD flow, and its routed netlist written back as the decoder's SPICE
+flow:
+	sh flow/gain_decoder.sh
+	python3 -m pontia.decoder_netlist
 
 # The input stage's GDS from the kit's PCells, which KLayout finds through KLAYOUT_PATH
 layout:
