@@ -4,37 +4,51 @@
 xpd1 GAIN1 VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 ; 1.4 to 3.8 uA at VDD over corners
 xpd0 GAIN0 VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 ; same as xpd1
 
-* INPUT BUFFERS
-* The pins ramp in 1 ns, so the first inverter on each pin carries a light load and the next stages restore sharp edges.
-xin1 n1 GAIN1 VDD VSS sg13g2_inv_1 ; light load, one inv_2
-xre1 g1 n1 VDD VSS sg13g2_inv_2 ; drives xrb1, xna1 and one buf_8
-xrb1 g1b g1 VDD VSS sg13g2_inv_2 ; drives xna3 and one buf_8
-xin0 g0b GAIN0 VDD VSS sg13g2_inv_1 ; light load, two NAND inputs
-
-* DECODE
-* Each pin reaches a gate by one path only, so a one-pin step cannot glitch an output.
-xna1 a1 g1 g0b VDD VSS sg13g2_nand2_1 ; SW1 level, drives one buf_8 and one inv_1
-xna3 a3 g1b g0b VDD VSS sg13g2_nand2_1 ; SW3B level, same load as a1
-xcp1 b1 a1 VDD VSS sg13g2_inv_1 ; SW1B level, drives one buf_8
-xcp3 b3 a3 VDD VSS sg13g2_inv_1 ; SW3 level, drives one buf_8
-
-* OUTPUT DRIVERS
-* The inv_8 stage of buf_8 gives 76 ps edges into 60 fF at ss_cold. An inv_4 stage gave 125 ps against the 150 ps limit.
-xdr1 SW1 a1 VDD VSS sg13g2_buf_8 ; 60 fF switch gate
-xdr1b SW1B b1 VDD VSS sg13g2_buf_8 ; 60 fF switch gate
-xdr2 SW2 g1b VDD VSS sg13g2_buf_8 ; 60 fF switch gate
-xdr2b SW2B g1 VDD VSS sg13g2_buf_8 ; 60 fF switch gate
-xdr3 SW3 b3 VDD VSS sg13g2_buf_8 ; 60 fF switch gate
-xdr3b SW3B a3 VDD VSS sg13g2_buf_8 ; 60 fF switch gate
+* ROUTED CELLS
+x_0_ net5 net2 VDD VSS sg13g2_inv_1
+x_1_ net3 net1 net2 VDD VSS sg13g2_nand2b_1
+x_2_ net6 net2 net1 VDD VSS sg13g2_nor2_2
+x_3_ net7 net2 net1 VDD VSS sg13g2_or2_1
+x_4_ net4 net26 net2 VDD VSS sg13g2_nor2b_2
+xinput1 net1 GAIN0 VDD VSS sg13g2_buf_2
+xinput2 net2 GAIN1 VDD VSS sg13g2_buf_4
+xplace15 SW3B net20 VDD VSS sg13g2_buf_8
+xplace16 SW1 net22 VDD VSS sg13g2_buf_8
+xplace17 SW1B net19 VDD VSS sg13g2_buf_8
+xplace18 SW2 net23 VDD VSS sg13g2_buf_8
+xplace19 SW3 net21 VDD VSS sg13g2_buf_8
+xplace20 net19 net4 VDD VSS sg13g2_buf_4
+xplace21 net20 net7 VDD VSS sg13g2_buf_2
+xplace22 net21 net6 VDD VSS sg13g2_buf_4
+xplace23 net22 net3 VDD VSS sg13g2_buf_2
+xplace24 net23 net5 VDD VSS sg13g2_buf_2
+xplace25 SW2B net25 VDD VSS sg13g2_buf_8
+xplace26 net25 net2 VDD VSS sg13g2_buf_1
+xplace27 net26 net1 VDD VSS sg13g2_buf_1
 
 * WIRE LOADS
-cw_n1 n1 VSS 1f
-cw_g1 g1 VSS 3f ; three loads across the row
-cw_g1b g1b VSS 2f
-cw_g0b g0b VSS 2f
-cw_a1 a1 VSS 2f
-cw_a3 a3 VSS 2f
-cw_b1 b1 VSS 1f
-cw_b3 b3 VSS 1f
+* Extracted by the flow from the routed layout, each net's total to VSS
+cw_GAIN0 GAIN0 VSS 5.90f
+cw_GAIN1 GAIN1 VSS 6.44f
+cw_SW1 SW1 VSS 3.99f
+cw_SW1B SW1B VSS 2.40f
+cw_SW2 SW2 VSS 2.11f
+cw_SW2B SW2B VSS 2.71f
+cw_SW3 SW3 VSS 3.01f
+cw_SW3B SW3B VSS 3.73f
+cw_net1 net1 VSS 3.84f
+cw_net19 net19 VSS 3.70f
+cw_net2 net2 VSS 7.22f
+cw_net20 net20 VSS 0.37f
+cw_net21 net21 VSS 4.58f
+cw_net22 net22 VSS 0.84f
+cw_net23 net23 VSS 1.36f
+cw_net25 net25 VSS 1.19f
+cw_net26 net26 VSS 0.24f
+cw_net3 net3 VSS 0.45f
+cw_net4 net4 VSS 0.32f
+cw_net5 net5 VSS 2.46f
+cw_net6 net6 VSS 0.94f
+cw_net7 net7 VSS 0.73f
 
 .ends
