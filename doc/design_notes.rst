@@ -381,6 +381,72 @@ loaded inv_1, and buf_8 cells drive the switch gates (45 to 83 ps over corners).
 **Pull-down length.** At L = 5 um the pull-down drew 7.4 uA at ff_cold, at L = 20 um only 0.74 uA at
 ss_hot. L = 10 um gives 1.45 to 3.75 uA.
 
+Logic
+-----
+
+The decoder is written as RTL and goes through the kit's stock OpenROAD flow (``make flow``, which runs
+``flow/gain_decoder.sh``). Its routed netlist is written back as the decoder's SPICE by
+``pontia.decoder_netlist``, with the two pin pull-downs kept as devices and each routed net's extracted
+capacitance as a wire load. Every receiver bench therefore simulates the cells that the flow timed. The
+flow bench fails when the committed netlist differs from the one that its own run writes.
+
+=======  ====  ==========================
+Setting  Code  Outputs high
+=======  ====  ==========================
+0        00    SW1, SW2, SW3
+1        01    SW1, SW2, SW3B
+2        11    SW1, SW2B, SW3B
+3        10    SW1B, SW2B, SW3B
+=======  ====  ==========================
+
+SW1B is GAIN1 and not GAIN0, SW2B is GAIN1, and SW3B is GAIN1 or GAIN0. The other three are their
+complements. In the routed netlist each pin reaches each output by one path, so a one-pin step cannot
+glitch an output.
+
+The Icarus bench (``logic``) checks the outputs against a reference model of the table after both codes
+of every ordered pair, 32 checks in all. It also starts the pins at x four times, drives one code each
+time, and counts the outputs still unknown 1 ns later. Both counts are 0. A scratch copy whose SW2 came
+from a register loaded on GAIN0's rising edge gave one unknown output and 15 failures, and the planted
+fault (setting 3 decoded as the binary code 11) gives 16 failures.
+
+**Constraints.** The decoder has no clock, so the SDC times it against a virtual clock of 8 ns. That is
+the 125 MHz word clock of a 1.25 Gb/s 8b/10b link, from which the gain loop of later work will drive the
+pins. Input and output delays take 3 ns each, which leaves the decoder the 2 ns of the delay row. The pins
+are driven by a buf_4 and each output carries the 60 fF of a switch gate. A 100 ps limit on every
+transition from 20 to 80% (about 133 ps from 10 to 90%) at the slow library keeps the switch gates under
+the 150 ps of the edge row. Cells and nets are derated by 5% early and late. The flow repairs and reports
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries together, with a hold margin of 50 ps. The
+die is 140 um square, so that the stock power ring gets a 100 um core.
+
+The flow bench runs the whole flow afresh each time, so its figures always belong to the committed RTL
+and SDC. A run takes about 56 s (41 s of CPU time with NUM_CORES at 8), short beside the analog benches.
+
+=========================================  ===============
+Figure (flow bench)                        Value
+=========================================  ===============
+Setup slack, slow and fast libraries       1.36, 1.73 ns
+Hold slack, slow and fast libraries        0.40, 0.17 ns
+Router violations                          0
+Slew and load violations                   0
+Cells                                      20 (six buf_8)
+=========================================  ===============
+
+The slacks per library are from an OpenSTA session on the routed database with the flow's extraction,
+and the worst of each matches the flow's own figures. On the routed netlist the ``decoder`` bench gives
+524 ps of delay and 63 ps edges at tt, and 717 ps and 77 ps at ss_cold, against 2000 ps and 150 ps. The
+hand-placed netlist gave 76 ps edges at ss_cold. ``receive`` at tt gives steps of 6.40 to 7.19 dB on the
+routed netlist.
+
+**A slew limit on the outputs alone was not repaired.** With ``set_max_transition`` on the output ports,
+the flow's repair found six slew violations and resized nothing, and the outputs stayed buf_1 with 0.40 to
+0.45 ns transitions into 60 fF at the slow library (flow bench, finish report). The limit now covers
+every net, and the output stages became buf_8.
+
+**The pins' own transition broke that limit.** The SDC first gave the pins the 0.6 ns transition of the
+analog bench's 1 ns ramp, which no repair inside the decoder can shorten, so both pins stayed in
+violation. The pins are now driven by a buf_4 in the SDC. The 1 ns ramp stays in the ``decoder`` bench,
+which checks the edges and glitches that follow it on transistors.
+
 Corners and crossings
 ---------------------
 
