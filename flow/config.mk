@@ -19,5 +19,5 @@ export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.6
 
-# Decap cells left out of the fill, as they were not clean under detailed routing
+# FILL
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -50,6 +50,8 @@ def check_committed_netlist(results, committed, kit):
         if not path.is_file():
             raise MeasurementError(f"{path}: no such file")
         texts.append(path.read_text())
+    if not Path(committed).is_file():
+        raise MeasurementError(f"{committed}: no such file")
     if decoder_netlist.spice_text(*texts) != Path(committed).read_text():
         raise MeasurementError(f"{committed} differs from the flow's netlist: run make flow and commit it")
 
@@ -59,18 +61,16 @@ def main(argv=None):
     parser.add_argument("--logs", default=LOGS)
     parser.add_argument("--results", default=decoder_netlist.RESULTS)
     parser.add_argument("--netlist", default=decoder_netlist.TARGET)
-    parser.add_argument("--no-run", action="store_true", help="read the results of an earlier run")
     args = parser.parse_args(argv)
 
     # The flow's own output stays out of the bench's, where a line such as "period_min = 6.99" would read as a figure
     start = time.monotonic()
-    if not args.no_run:
-        log = Path(os.environ.get("SIGNOFF_DIR", "build")) / "flow.log"
-        log.parent.mkdir(parents=True, exist_ok=True)
-        with open(log, "w") as handle:
-            if subprocess.run(["sh", SCRIPT], stdout=handle, stderr=subprocess.STDOUT).returncode != 0:
-                print(f"flow: error: {SCRIPT} failed (log in {log})", file=sys.stderr)
-                return 1
+    log = Path(os.environ.get("SIGNOFF_DIR", "build")) / "flow.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as handle:
+        if subprocess.run(["sh", SCRIPT], stdout=handle, stderr=subprocess.STDOUT).returncode != 0:
+            print(f"flow: error: {SCRIPT} failed (log in {log})", file=sys.stderr)
+            return 1
     seconds = time.monotonic() - start
 
     try:
@@ -82,8 +82,7 @@ def main(argv=None):
         print(f"flow: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    if not args.no_run:
-        print(format_figure("flow_seconds", seconds))
+    print(format_figure("flow_seconds", seconds))
     return 0
 
 

@@ -105,3 +105,12 @@ def test_bad_metric_files_fail(name, message):
 def test_missing_key_fails():
     with pytest.raises(MeasurementError, match="no finish__timing__hold__ws"):
         read_metric(CASES / "route.json", "finish__timing__hold__ws")
+
+
+def test_missing_committed_netlist_fails(tmp_path):
+    results = tmp_path / "results"
+    results.mkdir()
+    (results / "6_final.v").write_text(case("netlist.v"))
+    (results / "6_final.spef").write_text(case("netlist.spef"))
+    with pytest.raises(MeasurementError, match="no such file"):
+        check_committed_netlist(results, tmp_path / "gain_decoder.spice", CASES / "kit.spice")

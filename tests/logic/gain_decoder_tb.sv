@@ -1,4 +1,3 @@
-// Checks the gain decoder against a reference model over every pair of codes, and from unknown pins.
 `timescale 1ns / 1ps
 
 module gain_decoder_tb;
