@@ -419,7 +419,8 @@ the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries together, with a hol
 die is 140 um square, so that the stock power ring gets a 100 um core.
 
 The flow bench runs the whole flow afresh each time, so its figures always belong to the committed RTL
-and SDC. A run takes about 56 s (41 s of CPU time with NUM_CORES at 8), short beside the analog benches.
+and SDC. A run took 46 to 57 s of wall time and 36 to 41 s of user CPU time with NUM_CORES at 8, short beside
+the analog benches.
 
 =========================================  ===============
 Figure (flow bench)                        Value
