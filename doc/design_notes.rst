@@ -22,10 +22,10 @@ the pair compares IN with the antiphase source and both sides see the tail alike
 it, along with the gate-leakage noise of its 10 pF MOS capacitor.
 
 **A loop break at D2A found no crossing.** D2A carries the negative loop through MN1A and IN and the
-positive loop through MF and F, and the two nearly cancel there, so |T| stayed below 0.6. The
+positive loop through MF and F, and the two nearly cancel there, so ``|T|`` stayed below 0.6. The
 stability bench now breaks the regulation loop at the pair's gate on IN, where the booster senses the
 input (crossing near 720 to 800 MHz at tt, margin 101 to 146 degrees over corners). The F side is broken too, and its
-peak |T| (below -13 dB) is printed to show that it cannot ring.
+peak ``|T|`` (below -13 dB) is printed to show that it cannot ring.
 
 **The DC servo amplifier could not reach the servo device.** A PMOS source on IN needs its gate near
 VDD - 0.45 V, above the output range of an amplifier whose inputs sit near 0.5 V. The servo current is
@@ -100,12 +100,17 @@ the booster's gain from IN to GA and alpha the gain from GA to F.
   The operating point gives alpha = 0.485 (0.482 simulated) and iB / iA = 0.976, which is -0.21 dB.
   The balance bench reads -0.11 dB.
 - Noise weights, input referred:
+
   - the booster's input noise vn counts with (gm1 + Y_IN), since the regulation loop cancels it on
     the MN1A side but not in the antiphase current;
   - MN1A's channel noise counts with one half;
   - the IN sink counts as 4kT I / V_IN;
   - each output load counts as sqrt(4kT / RL) / 2.
-  At tt this gives 49 nA for MN1A (simulated 57), 54 nA for each pair device (simulated 84 and 76, the
+
+  MN1B, MF and RF, the mirror load, the follower and the DC servo are left out of this sum. The noise
+  bench's shares on the schematic at tt (commit 0fed0c9) give MN1B 45 nA, the mirror load 56 and
+  48 nA and the follower 24 nA. The servo's share is in its own section. At tt the sum above
+  gives 49 nA for MN1A (simulated 57), 54 nA for each pair device (simulated 84 and 76, the
   rest being induced gate noise), 61 nA for the IN sink (60) and 54 nA for each load (53 and 48).
 - Headroom: the pair's tail needs VDD - IN - Vsg2 above its saturation voltage. VREF is 0.44 of VDD less
   the Vsg of a replica of the pair (XMPR), so the tail keeps (1 - 0.44) (VDD - Vsg2) whatever the corner.
@@ -181,11 +186,24 @@ is at most 0.92 dB on the extracted stage (ac at tt, ss_cold and ss_hot).
 the gain-step bench took over 8 minutes a corner. The tail, its mirror and the level-shift source now
 use 8 um fingers and the VREF capacitor 12.5 um fingers, 383 instances in all.
 
-**The peaking control buys little.** The cross-coupled pair with switched source capacitors cancels about
-25 fF of each output's 108 fF at setting 3, and 25 fF at setting 2. At tt the receiver gives 1050 MHz at
-setting 3 without it and 1090 MHz with it. Settings 0 to 2 stay at 1520, 1210 and 1190 MHz. Peaking is at
-most 0.29 dB in both cases. A larger pair adds its own capacitance and gave no more. The stage's response at
-setting 3 is set by the input pole more than by the outputs, so a zero at the outputs has little to act on.
+**The peaking control acts in two places, both switched by the gain code.** At setting 3 a cross-coupled
+pair with switched source capacitors cancels about 50 fF of each output's capacitance, where the loads are
+highest and the output pole lowest. At settings 0 to 2, where the outputs no longer hide the input's
+rise, a resistor across the booster's outputs shifts the zero of the booster against the input pole
+(see the entry on the input impedance). The figures below are the ``ac`` bench at tt on the extracted
+stage, from the run folder of the ``signoff run`` of commit ca802c3, and from copies of it in which each
+part's switches were held off (not committed).
+
+=======================  ==============  ==============  ==============  ==============
+Bandwidth, peaking       Setting 0       Setting 1       Setting 2       Setting 3
+=======================  ==============  ==============  ==============  ==============
+with both parts          1714 MHz, 0.46  1026 MHz, 0.17  945 MHz, 0.13   900 MHz, 0.48
+without the output pair  1714 MHz, 0.46  1026 MHz, 0.17  945 MHz, 0.13   870 MHz, 0.25
+without the booster cut  1724 MHz, 1.23  1093 MHz, 1.45  1029 MHz, 0.94  900 MHz, 0.48
+=======================  ==============  ==============  ==============  ==============
+
+Peaking is in dB. A larger output pair adds its own capacitance and gave no more bandwidth at setting 3,
+whose response is set by the input pole more than by the outputs.
 
 DC servo
 --------
