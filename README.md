@@ -29,7 +29,59 @@ bench of the receiver simulates its extracted netlist in place. The other blocks
 
 ## Results
 
-RESULTS_TABLE
+From the CI run of commit 1ed4092 (`signoff run signoff/pontia.toml` in a fresh clone, five corners:
+tt, ss_cold, ss_hot, ff_cold, ff_hot), taken from its `spec/values.csv`. The input stage is simulated
+from its extracted layout, every other block from its schematic. signoff's own tables label every row
+"schematic", because some cells are.
+
+| Row | Limit | tt | Worst over corners | Status |
+|---|---|---|---|---|
+| Transimpedance at 100 MHz, setting 3 | at least 60 dBOhm | 71.2 | 70.3 (ff_cold) | met |
+| -3 dB bandwidth, setting 3 | at least 700 MHz | 900 | 749 (ss_hot) | met |
+| -3 dB bandwidth, settings 0 to 2 | at least 700 MHz | 945 to 1714 | 796 (ss_hot, setting 2) | met |
+| Peaking, every setting | at most 1.5 dB | 0.48 | 0.93 (ss_cold, setting 0) | met |
+| Gain range, setting 3 over setting 0 | at least 18 dB | 20.3 | 19.6 (ss_hot) | met |
+| Input-referred noise, 1 to 700 MHz, setting 3 | at most 250 nA | 208 | 227 (ss_hot) | met |
+| Compression of 0.5 mA pp at setting 0 | at most 1 dB | 0.15 | 0.59 (ss_cold) | met |
+| Power | at most 8 mW at tt | 6.20 | | met |
+| Smallest step between adjacent settings | at least 4 dB | 6.40 | 6.02 (ff_hot) | met |
+| Largest step between adjacent settings | at most 8 dB | 7.19 | 7.32 (ff_cold) | met |
+| Eye of a 1.25 Gb/s PRBS7, 20 uA pp, setting 3 | at least 50 % | 96.3 | | met |
+| Balance, amplitude, 20 mismatch samples at tt | at most 1 dB | 0.76 (worst sample) | | met |
+| Balance, phase, 20 mismatch samples at tt | at most 10 deg | 3.07 (worst sample) | | met |
+| Regulation loop phase margin, dark and 0.25 mA | at least 45 deg | 53.0 | 49.5 (ss_cold) | met |
+| CMFB phase margin | at least 45 deg | 88.2 | 86.9 (ff_hot) | met |
+| DC servo phase margin, dark and 0.25 mA | at least 45 deg | 64.0 | 56.9 (ff_cold) | met |
+| Bias start-up | at most 10 us | 0.69 | 1.52 (ss_cold) | met |
+| Decoder bench failures and unknown outputs | 0 | 0, 0 | | met |
+| Decoder flow: setup and hold slack, violations | at least 0 ns, 0 | 1.36 ns, 0.17 ns, 0 | | met |
+| Bandwidth with 2.5 pF (stretch) | at least 300 MHz | 383 to 644 | 332 (ss_hot, setting 2) | met |
+| Model bandwidth against transistors, eye from the model | | | | not built |
+
+The project's own rows on the same run:
+
+| Row | Limit | tt | Worst over corners | Status |
+|---|---|---|---|---|
+| Booster gain | at least 4 | 12.4 | 10.9 (ff_hot) | met |
+| Booster saturation margin | at least 50 mV | 138 | 62.6 (ss_hot) | met |
+| Balance with no mismatch, amplitude and phase | at most 1 dB, 10 deg | 0.30, 2.98 | 0.68 (ff_cold), 3.44 (ss_hot) | met |
+| Balance, 20 mismatch samples at ss_cold | at most 1 dB | | 1.32 | **missed, pending** |
+| Gain step, tone settling with 0.25 mA of light | at most 2 us | 0.1 | 4.2 (ss_cold) | **missed, pending** |
+| Gain step, largest output offset | at most 5 mV | 5.08 | 19.3 (ss_cold) | **missed, pending** |
+| Servo dark current, and its reserve over 20 samples at ss_cold | at least 2 uA, 10 uA | 8.9 | 4.2 (ff_hot), 18.9 | met |
+| Output offset after power-up, nominal and 20 samples at ff_hot and ss_cold | at most 20 mV | 0.09 | 0.24, 5.4 | met |
+| Power-up settling | at most 100 us | 29.2 | 33.3 (ss_hot) | met |
+| Decoder edges and delay | at most 150 ps, 2000 ps | 63, 524 | 85, 717 (ss) | met |
+| Gain stage gain, bandwidths, output common mode, sink margin | | | | met |
+
+The drawn input stage is 74.3 um by 491.0 um (36,491 um2) and passes DRC and LVS (`signoff run
+signoff/tia_input.toml` at commit adc68f7, SIGNOFF PASS). The same CI run's power bench gives
+6.81 mW with 0.25 mA of mean photocurrent and 7.41 mW with 0.5 mA. `doc/crossings.rst` gives the crossings, where balance misses by 0.03 dB at ss, 1.26 V,
+-40 C and the booster's margin is 31.7 mV at ss with bcs passives and 85 C.
+
+The Verilog-A model and the datasheet are not built yet. They and every row above marked pending stand
+in `signoff/pending` with their reasons, so the verdict of this run is `SIGNOFF OPEN` once the pending
+list of commit adc68f7 is applied.
 
 ## Sign-off
 
@@ -46,7 +98,8 @@ do not write or wrap its checks. Its last line is the verdict, and only `SIGNOFF
 | `make typical` | every bench of the receiver at tt, then the table of rows |
 | `make crossings` | each block's shortest bench at six corners that CI does not sign off, written to `doc/crossings.rst` |
 
-CI_TIME
+CI took 36 minutes on 8 cores for commit 1ed4092, over the 30 minutes aimed at. The gain-step bench on
+the extracted stage and the mismatch samples take most of it.
 
 ## Pins
 
