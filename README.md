@@ -76,7 +76,7 @@ The project's own rows on the same run:
 
 The drawn input stage is 74.3 um by 491.0 um (36,491 um2) and passes DRC and LVS (`signoff run
 signoff/tia_input.toml` at commit adc68f7, SIGNOFF PASS). The same CI run's power bench gives
-6.81 mW with 0.25 mA of mean photocurrent and 7.41 mW with 0.5 mA. `doc/crossings.rst` gives the crossings, where balance misses by 0.03 dB at ss, 1.26 V,
+6.57 mW with 0.25 mA of mean photocurrent and 6.88 mW with 0.5 mA. `doc/crossings.rst` gives the crossings, where balance misses by 0.03 dB at ss, 1.26 V,
 -40 C and the booster's margin is 31.7 mV at ss with bcs passives and 85 C.
 
 The Verilog-A model and the datasheet are not built yet. They and every row above marked pending stand
