@@ -192,8 +192,8 @@ replaced at the same time, so C1 and C2 were checked again on the new servo.
      - ``gain_step`` rows.
    * - C2. The first cut's servo ran out near 0.37 mA of DC light at ss_hot.
      - Serious
-     - The new servo's coarse source carries the mean photocurrent. The rows use means up to 0.25 mA,
-       and the datasheet states the range.
+     - The new servo's coarse source carries the mean photocurrent. No row uses a mean above 0.25 mA,
+       and the servo's range above that has not been run on the new servo.
      - ``compress`` and ``gain_step`` benches at 0.25 mA, every corner.
    * - C3. Balance over 20 mismatch samples reached 1.46 dB at ss_cold, where the locked rows do not
        look, because the servo turns the gain stage's offset into an MN1A current error.
