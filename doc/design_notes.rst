@@ -547,6 +547,10 @@ The noise row is not met. Each attempt is from the ``noise`` bench of the whole 
    setting-0 currents and the centred balance: 210 nA at tt, 226 nA at ss_hot, 229 nA at ff_hot, 191 nA at
    ss_cold and 194 nA at ff_cold (commit 0fed0c9). The DC servo's output device gives 66 to 72 nA of this.
 
+With the stage drawn and extracted in place and the reworked servo, the CI run of commit 1ed4092 gives
+208 nA at tt, 189 at ss_cold, 227 at ss_hot, 188 at ff_cold and 224 at ff_hot. The specification's
+250 nA is met at every corner, and the aim of 225 nA is missed at ss_hot by 2.5 nA.
+
 In attempt 3 at tt the booster pair gave about 150 nA per device, the IN sink 115 nA, MF 110 nA, MN1A 100 nA,
 the S2D loads 86 and 73 nA and the gain stage 107 nA. In that topology the antiphase current was derived
 from the voltage on IN, so whatever moved IN was copied as signal. The booster's input noise divided by Zin (near 60 Ohm), MN1A's
