@@ -1,0 +1,2 @@
+.subckt bias VDD VSS OUT
+R1 VDD OUT 10k
