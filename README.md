@@ -118,14 +118,66 @@ the extracted stage and the mismatch samples take most of it.
 | 1 1 | 2 | one |
 | 1 0 | 3 (maximum) | none |
 
+## Using pontia in your own deck
+
+`pontia.spice` holds the whole receiver as transistors, every block as its schematic, in one file that
+includes nothing else. It sits at the repository root so that one path reaches it from any deck, and it
+can be copied elsewhere on its own. It defines the subcircuits `bias`, `gain_decoder`, `tia_input`,
+`dc_servo`, `gain_stage`, `out_buffer` and `pontia_rx`, so a deck that includes it must not give these
+names to its own. The receiver is `.subckt pontia_rx VDD VSS IN OUTP OUTN GAIN1 GAIN0`, with the pins
+of the tables above.
+
+The deck adds the kit's lines itself, here for the typical corner:
+
+```
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include /path/to/pontia/pontia.spice
+
+.control
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+.endc
+```
+
+ngspice 45 expands `$PDK_ROOT` in these lines. Where the variable is not set it stops with "Cannot read
+environmental variable PDK_ROOT", and the kit's folder can be written in its place. The specification's
+slow corners pair `mos_ss` with `res_wcs`, and its fast corners `mos_ff` with `res_bcs`. A relative path
+in `.include` is taken from the folder of the deck that holds it. The `pre_osdi` lines load the kit's
+MOS and resistor models before the circuit is read, and the deck also runs beside the kit's own
+`.spiceinit`, which loads them as well.
+
+The input stage in the file is its schematic, not the drawn stage whose extracted netlist gives the
+Results above, and no extraction output is kept in the repository.
+
+`examples/receiver_ac.sp` drives the receiver from a 0.5 pF photodiode with 50 Ohm in series, with
+100 fF on each output and the gain pins through 100 Ohm at setting 3, and prints the transimpedance at
+100 MHz. It needs only ngspice and the kit, runs in under two seconds from any working directory, and
+prints the same figure as the `ac` bench at tt on the schematic of every block:
+
+```
+$ ngspice -b examples/receiver_ac.sp
+...
+zt100_dbohm = 71.2359
+```
+
+`pontia.spice` is generated from `cells/` by `python3 -m pontia.user_include`, with the command on its
+first line, and we run the command again after every change to a cell. A test rebuilds the file and
+fails when the committed one differs, and another runs the example and checks that it prints 60 to 80
+dBOhm.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
+| `pontia.spice` | the whole receiver in one file for a user's deck, generated from `cells/` |
 | `cells/` | one subcircuit a block, and the top level `pontia_rx.spice` that the benches include |
 | `layout/` | the KLayout script that draws the input stage |
 | `benches/` | ngspice decks, one for each row, and the shared receiver fixture |
-| `pontia/` | measurements in Python (tone, eye, steps, compression, noise shares, loop gain, operating point) |
+| `examples/` | a deck that runs the receiver in plain ngspice, outside the sign-off |
+| `pontia/` | measurements in Python (tone, eye, steps, compression, noise shares, loop gain, operating point) and the generator of `pontia.spice` |
 | `tools/` | the crossings configuration and the script that writes the Crossings document |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
