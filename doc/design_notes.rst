@@ -466,6 +466,86 @@ analog bench's 1 ns ramp, which no repair inside the decoder can shorten, so bot
 violation. The pins are now driven by a buf_4 in the SDC. The 1 ns ramp stays in the ``decoder`` bench,
 which checks the edges and glitches that follow it on transistors.
 
+Model
+-----
+
+The model (``model/pontia_rx.va``) is a unilateral two-port per setting, with its parameters fitted by the
+model bench from the blocks' responses at the corner that signoff runs. Its equations:
+
+- Input impedance ``Zin(s) = rin (1 + tzin s) / (1 + ain1 s + ain2 s^2)``. The booster makes ``Zin`` rise
+  like an inductance from about 100 MHz and resonate with the input node's capacitance near 1.3 GHz, so a
+  resistor and one pole would miss the input pole.
+- Transimpedance from the current drawn out of IN to S2D,
+  ``Zt(s) = zt (1 + bt1 s + bt2 s^2) / ((1 + tpt s)(1 + at1 s + at2 s^2))``. The output pole is ``tpt``,
+  the complex pair carries the peaking, and the zero pair the peaking control and the high-frequency
+  feed-through.
+- The gain stage ``ag / (1 + ag1 s + ag2 s^2)`` with a ``tanh`` swing limit ``vlim`` at its input, and the
+  buffers ``ab / (1 + tb s)`` into 100 fF, so the output pole includes the next stage's load. OUTP and
+  OUTN sit at ``vcm`` plus and minus half the difference.
+- The DC servo as an integrator from the output difference into IN, ``ks`` per setting, so that the
+  receiver's low corner is ``fL = ks |H(10 MHz)| / 2 pi``.
+- Noise as a white and a flicker current at IN and a white voltage in series with it. Behind a photodiode
+  ``C`` with series resistance ``R`` they refer to its current as
+  ``S(f) = (inw + ifl/f)(1 + (w R C)^2) + enw (w C)^2``, which is linear in the three terms.
+
+With the photodiode outside the model, the input pole is the current divider
+``Ipd / (1 + s C (R + Zin(s)))``, the plan's ``1/(2 pi (Cpd (Rs + Zin) + Cin Zin))`` with ``Cin`` inside
+``Zin``. At tt and setting 3 ``Zin`` is 87 Ohm at low frequency and 182 Ohm at 630 MHz, which puts the
+input pole near 1.2 GHz for 0.5 pF.
+
+**How the blocks are run.** The bench runs the whole receiver once per setting and takes each block's
+response as a ratio of node voltages: ``Zin`` and ``Zt`` against the current through the photodiode's
+series resistor, the gain stage as GOUT over S2D and the buffers as OUT over GOUT. Each block therefore
+sees its own source, its real next-stage load and its own operating point, which a block alone on ideal
+sources would not. The receiver's transistor response comes from the same runs, so the bench compares the
+model with transistors that it simulated itself. A ``.noise`` run at setting 3 gives the input-referred
+density for the noise terms, and a DC sweep of the gain stage on its buffers, at the input stage's common
+mode from the same operating point, gives ``vlim``. The fit is a Sanathanan-Koerner least squares on
+relative error from 2 MHz to 4 GHz. It refuses a pole in the right half-plane and a fit that misses its
+data by more than 50% inside the band. The servo's corner is read from the receiver's response below
+10 MHz, and the bench then compiles the model with OpenVAF and runs its AC, ``.noise`` and a 1.25 Gb/s
+PRBS7 at 20 uA pp.
+
+**Agreement.** ``signoff sim signoff/pontia.toml model`` at commit e24441b on the extracted input stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth error, settings 0 to 3
+     - Model bandwidth, setting 3
+     - Eye (model)
+     - Noise, model against transistors
+   * - tt
+     - 0.9, 0.7, 1.5, 3.4%
+     - 931 against 900 MHz
+     - 95.6%
+     - 210 against 208 nA
+   * - ss_hot
+     - 1.2, 1.0, 1.8, 3.6%
+     - 776 against 749 MHz
+     - 95.4%
+     - 230 against 227 nA
+   * - ff_cold
+     - 0.9, 0.4, 1.1, 2.9%
+     - 1085 against 1055 MHz
+     - 91.4%
+     - 190 against 188 nA
+
+The largest error is at setting 3, where the peaking pair's zero pair lies near 4.6 GHz at the band's edge
+and the fit leaves the response up to 30% off above 3 GHz. A first try with a first-order numerator and a
+second-order denominator for ``Zt`` missed by 34 to 111% at settings 1 to 3, because the fit spent its
+freedom on the flat feed-through above 3 GHz. The third pole and second zero fixed it. The servo is a plain
+integrator, so the model's response below its corner falls at 20 dB per decade, while the transistors'
+servo, which has a pole of its own, falls more slowly below about 30 kHz. Neither the eye nor the
+bandwidth sees the difference.
+
+**The model's fault.** The gain stage's tail mirror drawn at 7x in place of 70x (the ``gain_tail_ratio``
+fault) leaves the pair at 0.14 mA. The model, fitted to the faulty blocks, gives 59.5 dBOhm at setting 3
+against the 71.2 dBOhm of the intact receiver, and agrees with the faulty transistors within 3.6% on
+bandwidth (scratch copy at tt). The project row ``model_zt_max`` holds the model's transimpedance at
+setting 3 to the specification's 60 dBOhm, and it is the row that the fault fails.
+
 Corners and crossings
 ---------------------
 
