@@ -490,8 +490,9 @@ model bench from the blocks' responses at the corner that signoff runs. Its equa
 
 With the photodiode outside the model, the input pole is the current divider
 ``Ipd / (1 + s C (R + Zin(s)))``, the plan's ``1/(2 pi (Cpd (Rs + Zin) + Cin Zin))`` with ``Cin`` inside
-``Zin``. At tt and setting 3 ``Zin`` is 87 Ohm at low frequency and 182 Ohm at 630 MHz, which puts the
-input pole near 1.2 GHz for 0.5 pF.
+``Zin``. At tt and setting 3 ``Zin`` is 87 Ohm at low frequency, 182 Ohm at 630 MHz and 304 Ohm at
+1 GHz. With 0.5 pF and 50 Ohm the divider rises by 0.96 dB near 630 MHz and crosses -3 dB near 1.05 GHz
+(scratch run of the receiver at tt, commit ff0dfa3).
 
 **How the blocks are run.** The bench runs the whole receiver once per setting and takes each block's
 response as a ratio of node voltages: ``Zin`` and ``Zt`` against the current through the photodiode's
