@@ -163,8 +163,9 @@ def test_cli_refuses_bad_arguments(tmp_path, change):
 
 # SIGN IN NGSPICE
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_current_leaves_the_first_node(tmp_path):
+    # A missing ngspice fails here: this check cannot be skipped.
+    assert shutil.which("ngspice"), "ngspice is not installed"
     result = run_module("pontia.prbs", "--rate", "1e9", "--low", "0", "--high", "1e-3", "--edge", "100e-12", "--bits", "8",
                       "--nodes", "in", "0", "--out", str(tmp_path / "source.inc"))
     assert result.returncode == 0, result.stderr
