@@ -11,15 +11,21 @@ while setting < 4
   alterparam g1 = $&level1
   alterparam g0 = $&level0
   reset
-  ac dec 40 1e5 2e10
+
+  * The sweep reaches below the servo's crossing at every setting, and the peak search covers it whole,
+  * so a bump at low frequency counts as peaking too.
+  ac dec 40 100 2e10
   let zdb = db(v(outp) - v(outn))
   let z100 = -1e9
   let zmax = -1e9
   let bw = -1
+  let lf = -1
   meas ac z100 find zdb at=100e6 > /dev/null
-  meas ac zmax max zdb from=1e5 to=2e10 > /dev/null
+  meas ac zmax max zdb from=100 to=2e10 > /dev/null
   let target = z100 - 3
   meas ac bw when zdb=target fall=1 from=100e6 > /dev/null
+  * The low corner is the last rise through the same level below 100 MHz, the first one met downwards.
+  meas ac lf when zdb=target rise=last to=100e6 > /dev/null
 
   * A failed measure keeps its sentinel, which stops the bench with no figure.
   if z100 < -1e8
@@ -36,12 +42,19 @@ while setting < 4
     echo "ac sweep: no -3 dB crossing above 100 MHz, setting $&setting"
     quit 1
   end
+  if lf < 0
+    echo "ac sweep: no -3 dB crossing below 100 MHz, setting $&setting"
+    quit 1
+  end
   let peak = zmax - z100
   let bwm = bw/1e6
+  let lfk = lf/1e3
   set tag = "$&setting"
   echo "zt100_g{$tag}_dbohm = $&z100"
   echo "bw_g{$tag}_mhz = $&bwm"
   echo "peak_g{$tag}_db = $&peak"
+  echo "lf_g{$tag}_khz = $&lfk"
+  wrdata ac_g{$tag}.txt zdb
   let zt[setting] = z100
   let setting = setting + 1
 end

@@ -7,6 +7,8 @@ Ipd pd 0 dc 0 ac 1
 .control
 set num_threads=1
 noise v(outp,outn) Ipd dec 40 1e6 700e6 1
+setplot noise1
+wrdata inoise_spectrum.txt inoise_spectrum
 setplot noise2
 let irn_rms_na = inoise_total*1e9
 echo "irn_rms_na = $&irn_rms_na"

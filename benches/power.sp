@@ -9,7 +9,6 @@ set num_threads=1
 option method=gear reltol=1e-4
 
 * IDLE, 0.25 MA AND 0.5 MA OF MEAN PHOTOCURRENT
-* Only the idle power has a row. The other two are figures for the datasheet.
 compose currents values 0 250e-6 500e-6
 compose names values 0 250 500
 let index = 0
