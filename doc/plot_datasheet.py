@@ -14,15 +14,12 @@ import matplotlib.pyplot as plt
 # The script runs as a file from the project root, so pontia is not on the path by itself.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from pontia import MeasurementError, read_vector  # noqa: E402
-from pontia.eye import eye_height_pct  # noqa: E402
 
 CORNER = "tt"
 SETTINGS = 4
 RATE = 1.25e9                  # as the prbs bench's post line
 START = 2e-9
 SKIP = 10
-LATENCY_BITS = 8
-PHASE_STEPS = 32
 SIZE = (6, 4)                  # inches at 100 dpi
 DPI = 100
 LIMIT_KB = 100
@@ -72,20 +69,24 @@ def plot_noise(run, commit, output):
 
 # EYE
 
-def sampling_phase(time, value, period):
-    """Delay from START of the sampling instant with the widest inner eye."""
-    heights = []
-    for step in range(LATENCY_BITS * PHASE_STEPS):
-        delay = step * period / PHASE_STEPS
-        heights.append(eye_height_pct(time, value, period, SKIP, start=START + delay, search_bits=1,
-                                      steps_per_bit=1))
-    return int(np.argmax(heights)) * period / PHASE_STEPS
+def crossing_phase(time, value, period):
+    """Mean time of the zero crossings after the skipped bits, modulo one bit."""
+    after = time >= START + SKIP * period
+    time, value = time[after], value[after]
+    index = np.nonzero(np.signbit(value[:-1]) != np.signbit(value[1:]))[0]
+    if len(index) == 0:
+        raise MeasurementError("the differential output never crosses zero after the skipped bits")
+    share = value[index] / (value[index] - value[index + 1])
+    crossings = time[index] + share * (time[index + 1] - time[index])
+    angle = 2 * np.pi * crossings / period
+    mean = np.arctan2(np.sin(angle).mean(), np.cos(angle).mean())
+    return (mean % (2 * np.pi)) * period / (2 * np.pi)
 
 
 def fold(time, value, period):
-    """Traces one bit long, each centred on a sampling instant, in ps and mV."""
-    centre = START + sampling_phase(time, value, period)
-    first = centre - period / 2 + SKIP * period
+    """Traces one bit long from crossing to crossing, in ps and mV."""
+    phase = crossing_phase(time, value, period)
+    first = phase + np.ceil((START + SKIP * period - phase) / period) * period
     traces = []
     while first + period <= time[-1]:
         inside = (time >= first) & (time <= first + period)
