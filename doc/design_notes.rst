@@ -351,6 +351,48 @@ again, and these changes followed:
   sink turns on below 1 uA of Ic. The input stage's IN sink was sized so that the dark current is 4 to
   17 uA over the corners.
 
+**Low-frequency corner.** The servo returns the mean photocurrent into IN, so the response falls off
+below the band. Its loop is ::
+
+  T(s) = gm1 gc K (ro || (RZ + 1/(s C))) Zt(s),   H(s) = Zt(s) / (1 + T(s))
+
+with gm1 the sense pair's transconductance, gc the transconductor's, K the current gain from Ic to IN,
+the filter between them and Zt the receiver's transimpedance from IN to OUTP - OUTN. The corner is
+where ``|H|`` falls 3 dB below its 100 MHz value. A scratch op at tt in the dark gives gm1 = 8.49 uS
+(XMSA at 0.98 uA), gc = 140 uS (XMTA and XMTB at 7.5 and 45 uA), K = 1 (fine source), C = 11.6 pF
+(XCI at 0.40 V), RZ = 18 kOhm and ro near 20 MOhm. With Zt flat, the corner lies just above
+fs = gm1 gc K Zt(0) / (2 pi C). The table gives the corner expected with Zt flat at Zt(0) and with the
+simulated Zt(f), against the ac bench at tt.
+
+=======  ========  =============  ========  ========  ===============  =========
+Setting  Zt(0)     Zt at 100 MHz  fs        Flat Zt   Simulated Zt(f)  ac bench
+=======  ========  =============  ========  ========  ===============  =========
+0        247 Ohm   353 Ohm        4.0 kHz   4.6 kHz   30.6 kHz         28.6 kHz
+1        402 Ohm   736 Ohm        6.6 kHz   7.2 kHz   96 kHz           92.3 kHz
+2        914 Ohm   1682 Ohm       14.9 kHz  15.9 kHz  115 kHz          105.4 kHz
+3        1897 Ohm  3647 Ohm       30.9 kHz  33.0 kHz  162 kHz          137.7 kHz
+=======  ========  =============  ========  ========  ===============  =========
+
+The first estimate took Zt as flat and read 4 to 13 times below the ac bench at tt. The receiver's own
+transimpedance steps down by 3.1 dB (setting 0) to 5.7 dB (setting 3) below about 100 kHz, as a
+scratch copy of the ac deck with SG held by 1 F shows. There MN1B's gate filter (XRGB and XCGB,
+200 kOhm and 4.7 pF, 169 kHz) lets GB follow F, so MN1B carries no signal and only MN1A's side reaches
+the outputs. In the same run GB's response to F is 3 dB down at 185 kHz (setting 3), and the step
+alone gives corners of 14, 83, 85 and 92 kHz at settings 0 to 3. With the simulated Zt(f) of that run in T, the expression reads
+within 18% of the ac bench.
+
+The lf_corner rows hold every setting to 285 kHz. A run of seven equal bits at 1.25 Gb/s lasts 5.6 ns
+and droops by 1 - exp(-2 pi fL 5.6 ns), which is 1% at 285 kHz. The response below the corner is a
+shelf rather than a first-order slope, so this is an estimate. The ac bench gives 11.6 to 172 kHz over
+the five corners, the highest at ff_cold and setting 3 (``signoff sim`` at each corner, commit
+06719f0). Extending the sweep from 100 kHz down to 100 Hz took the ac bench at tt from 13.9 to 14.5 s
+of CPU time.
+
+With 0.25 mA of mean photocurrent the coarse source raises K about 25 times. A scratch copy of the ac
+deck at tt with that mean gives corners of 166, 398, 1018 and 1959 kHz, and the response peaks by
+5.3 dB at 4.5 MHz at setting 3 (2.4 dB at setting 2, 1.0 dB at setting 1). No row covers the lit
+response yet, since the ac rows run in the dark.
+
 Gain stage and output buffer
 ----------------------------
 
