@@ -361,8 +361,8 @@ the filter between them and Zt the receiver's transimpedance from IN to OUTP - O
 where ``|H|`` falls 3 dB below its 100 MHz value. A scratch op at tt in the dark gives gm1 = 8.49 uS
 (XMSA at 0.98 uA), gc = 140 uS (XMTA and XMTB at 7.5 and 45 uA), K = 1 (fine source), C = 11.6 pF
 (XCI at 0.40 V), RZ = 18 kOhm and ro near 20 MOhm. With Zt flat, the corner lies just above
-fs = gm1 gc K Zt(0) / (2 pi C). The table gives the corner expected with Zt flat at Zt(0) and with the
-simulated Zt(f), against the ac bench at tt.
+fs = gm1 gc K Zt(0) / (2 pi C). The table gives the corner expected with Zt flat at Zt(0) and with
+the simulated Zt(f), against the ac bench at tt.
 
 =======  ========  =============  ========  ========  ===============  =========
 Setting  Zt(0)     Zt at 100 MHz  fs        Flat Zt   Simulated Zt(f)  ac bench
