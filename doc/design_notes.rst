@@ -378,8 +378,8 @@ transimpedance steps down by 3.1 dB (setting 0) to 5.7 dB (setting 3) below abou
 scratch copy of the ac deck with SG held by 1 F shows. There MN1B's gate filter (XRGB and XCGB,
 200 kOhm and 4.7 pF, 169 kHz) lets GB follow F, so MN1B carries no signal and only MN1A's side reaches
 the outputs. In the same run GB's response to F is 3 dB down at 185 kHz (setting 3), and the step
-alone gives corners of 14, 83, 85 and 92 kHz at settings 0 to 3. With the simulated Zt(f) of that run in T, the expression reads
-within 18% of the ac bench.
+alone gives corners of 14, 83, 85 and 92 kHz at settings 0 to 3. With the simulated Zt(f) of that
+run in T, the expression reads within 18% of the ac bench.
 
 The lf_corner rows hold every setting to 285 kHz. A run of seven equal bits at 1.25 Gb/s lasts 5.6 ns
 and droops by 1 - exp(-2 pi fL 5.6 ns), which is 1% at 285 kHz. The response below the corner is a
