@@ -621,9 +621,11 @@ and a failed -3 dB search stops it too (same trial with the search window cut to
 gave a power of 0. Both measures now start from -1 and stop the bench (trial with the window moved past
 the run, ``power`` at tt).
 
-**Power with light.** The servo sources the mean photocurrent from VDD through a 1 to 1 mirror, so each
-mA of mean draws 2 mA from the supply, or 0.60 mW per 0.25 mA at 1.2 V. The ``power`` bench at tt gives 7.06 mW idle,
-7.65 mW with 0.25 mA and 8.25 mW with 0.5 mA, 0.59 mW per step.
+**Power with light.** The first cut's servo sourced the mean photocurrent from VDD through a 1 to 1
+mirror, so each mA of mean drew 2 mA from the supply (7.06 mW idle, 7.65 mW with 0.25 mA and 8.25 mW with
+0.5 mA at tt). The reworked servo's coarse source is a hundredfold copy of a diode that carries a quarter
+of the transconductor's excess current, so the mean costs little more than itself: 6.20 mW idle, 6.57 mW
+with 0.25 mA and 6.88 mW with 0.5 mA (``power`` at tt in the CI run of 1ed4092).
 
 **The F-side loop could reach unity unseen.** The stability bench prints only the peak of the loop closed
 on F, which has no row, so a peak above unity went to stderr and the bench still passed. The bench now
