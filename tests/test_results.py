@@ -169,3 +169,35 @@ def test_command_line_error_exits_nonzero(tmp_path):
     assert result.returncode == 1
     assert "no such file" in result.stderr
     assert not (tmp_path / "results.rst").exists()
+
+
+# README SUMMARY
+
+README = "# Title\n\n## Results\n\n{begin}\nold table\n{end}\n\n## Next\n"
+
+
+def test_readme_table_replaces_only_the_marked_text():
+    from pontia.results import README_BEGIN, README_END, readme_text
+    readme = README.format(begin=README_BEGIN, end=README_END)
+    text = readme_text(readme, [(CONFIGURATION, RUN)], PENDING, "0123abc", ROOT)
+    assert "old table" not in text
+    assert text.startswith("# Title\n\n## Results\n\n" + README_BEGIN)
+    assert text.endswith(README_END + "\n\n## Next\n")
+    assert "From the signoff run of commit 0123abc." in text
+    table = [line for line in text.splitlines() if line.startswith("| `")]
+    assert len(table) == len(small().rows)
+
+
+@pytest.mark.parametrize("begin, end", [("", "{end}"), ("{begin}", ""), ("{begin}\n{begin}", "{end}")])
+def test_readme_without_its_markers_fails(begin, end):
+    from pontia.results import README_BEGIN, README_END, readme_text
+    readme = README.replace("{begin}", begin).replace("{end}", end).format(begin=README_BEGIN, end=README_END)
+    with pytest.raises(ResultsError, match="marker"):
+        readme_text(readme, [(CONFIGURATION, RUN)], PENDING, "0123abc", ROOT)
+
+
+def test_readme_markers_in_the_wrong_order_fail():
+    from pontia.results import README_BEGIN, README_END, readme_text
+    readme = README.format(begin=README_END, end=README_BEGIN)
+    with pytest.raises(ResultsError, match="before"):
+        readme_text(readme, [(CONFIGURATION, RUN)], PENDING, "0123abc", ROOT)
