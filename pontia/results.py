@@ -493,7 +493,7 @@ def readme_text(readme, runs, pending_path, commit, root="."):
     if end < start:
         raise ResultsError("the README's end-of-results marker comes before its start")
     pending = read_pending(Path(root) / pending_path)
-    lines = ["", f"From the signoff run of commit {commit}.", ""]
+    lines = ["", "", f"From the signoff run of commit {commit}.", ""]
     for configuration_path, run in runs:
         configuration = load_configuration(configuration_path, root)
         lines += summary_lines(configuration, run, pending, root) + [""]
