@@ -17,7 +17,10 @@ while index < 3
   let current = currents[index]
   alterparam photocurrent = $&current
   reset
-  tran 100p 400n
+
+  * With no tone and no edge after the supply ramp, a 1 ns step gave the power of a 100 ps step
+  * at tt.
+  tran 1n 400n
 
   * A failed measure keeps its old value, so each starts from a sentinel that fails.
   let supply = -i(vdd)

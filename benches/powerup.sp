@@ -23,15 +23,19 @@ while run < 2
   alterparam sg_charge = $&charge
   reset
   save outp outn in vdd xrx.xservo.sf
-  tran 20n 150u uic
+
+  * Final values over 100 to 110 us, so that a settle up to the row's 100 us still shows. A 30 ns
+  * step gave the settle time of a 20 ns step within 0.1% at tt, ss_hot and ff_hot. The slow tail
+  * goes wrong above 40 ns, with 1.7% more settle time at 50 ns and 20% more at 100 ns (ss_hot).
+  tran 30n 110u uic
   let diff = v(outp) - v(outn)
   let common = (v(outp) + v(outn))/2
   let diff_end = -1e9
   let common_end = -1e9
   let in_end = -1e9
-  meas tran diff_end avg diff from=140u to=150u
-  meas tran common_end avg common from=140u to=150u
-  meas tran in_end avg v(in) from=140u to=150u
+  meas tran diff_end avg diff from=100u to=110u
+  meas tran common_end avg common from=100u to=110u
+  meas tran in_end avg v(in) from=100u to=110u
   let filter_start = -1e9
   meas tran filter_start find v(xrx.xservo.sf) at=25n
   if in_end < -1e8

@@ -8,7 +8,10 @@ pontia eye of a 1.25 Gb/s PRBS7 at the maximum setting
 set num_threads=1
 option method=gear reltol=1e-4
 save outp outn
-tran 10p 206n
+
+* A step of at most 25 ps puts 32 points on a bit. A 10 ps step gave an eye 0.13 points higher
+* at tt (96.34% against 96.20%).
+tran 25p 206n
 let diff = v(outp) - v(outn)
 wrdata prbs.txt diff
 .endc

@@ -17,7 +17,10 @@ Ipd pd 0 dc 10u sin(10u 10u 100e6)
 set num_threads=1
 option method=gear reltol=1e-4
 save outp outn
-tran 10p 480n
+
+* A step of at most 50 ps puts 200 points on a period of the tone. A 10 ps step gave the same
+* steps between settings within 0.001 dB at tt.
+tran 50p 480n
 let diff = v(outp) - v(outn)
 wrdata receive.txt diff
 .endc

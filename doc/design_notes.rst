@@ -754,3 +754,54 @@ The extracted stage draws a mismatch for each finger where the schematic draws o
 so the samples differ between the two. The standing servo current is 9 uA higher on the extracted
 stage at tt because the drawn IN sink XRIN is 23.6 um long against the schematic's 26.4 um. At 0.3 V
 on IN it then draws about 7 uA more, and MN1A carries 1.8 uA less, which the servo makes up.
+
+CI time
+-------
+
+CI's ``make test`` takes about half an hour on 8 cores, and the transient benches take most of it.
+In the receive, compress, powerup, power, prbs, decoder and gain_step benches of the CI run of
+1ed4092, whose benches are those of this change's parent, ngspice took one point for each largest
+step (the point count is the span over that step). The largest step alone therefore set the cost and,
+as the power-up bench shows below, the accuracy too. We made it coarser only where the figures stayed
+within what the finer step resolved. Corners, samples, measures and the windows that the rows name
+are unchanged. The power-up bench now stops at 110 us and takes its final values over 100 to 110 us
+in place of 140 to 150 us, so a settle up to the row's 100 us still shows.
+
+Each line is ``signoff sim`` of one bench at one corner, before and after, on this machine, except
+the first run of receive at ff_hot, which is the CI run's (wall time). The runs before the change gave
+the CI run's figures exactly. The CPU seconds are user time, with up to five simulations sharing the
+machine, so a single figure scatters by about 20%.
+
+========  ==============  =======  ==========  =========  ====================  ====================
+Bench     Largest step    Corner   CPU before  CPU after  Figures before        Figures after
+========  ==============  =======  ==========  =========  ====================  ====================
+receive   10 ps to 50 ps  tt       377 s       85 s       6.3994, 7.1892 dB     6.3993, 7.1892 dB
+receive   10 ps to 50 ps  ff_cold  318 s       106 s      6.5613, 7.3194 dB     6.5611, 7.3194 dB
+receive   10 ps to 50 ps  ff_hot   497 s (CI)  91 s       6.0225, 7.2648 dB     6.0225, 7.2648 dB
+compress  5 ps to 50 ps   tt       212 s       36 s       0.1487 dB             0.1488 dB
+compress  5 ps to 50 ps   ss_cold  259 s       30 s       0.5851 dB             0.5852 dB
+powerup   20 ns to 30 ns  tt       86 s        46 s       29.17 us, 0.0925 mV   29.17 us, 0.0925 mV
+powerup   20 ns to 30 ns  ss_hot   90 s        44 s       33.34 us, 0.1686 mV   33.32 us, 0.1686 mV
+powerup   20 ns to 30 ns  ff_hot   91 s        44 s       29.80 us, 0.2384 mV   29.83 us, 0.2377 mV
+power     100 ps to 1 ns  tt       111 s       18 s       6.2024 mW             6.2024 mW
+prbs      10 ps to 25 ps  tt       166 s       79 s       96.34%                96.20%
+========  ==============  =======  ==========  =========  ====================  ====================
+
+The receive figures are the smallest and largest step between settings, and the power-up figures the
+settle time and the offset. The 40 runs of ``powerup_mismatch`` (20 samples at ff_hot and at ss_cold)
+took 1,973 s of CPU here after the change, against 4,255 s in the CI run, and every sample's offset is
+within 0.007 mV of the CI run's (largest 5.4469 mV, at ff_hot sample 17, in both). Scaled by each
+bench's ratio of after to before here (the power-up bench's for ``powerup_mismatch``), the six benches
+fall from 9,404 s of CPU in the CI run to about 3,500 s.
+
+**The power-up bench's slow tail went wrong with a 100 ns step.** At ss_hot the settle time read
+39.97 us against 33.34 us, because the error to the final values decayed too slowly from 30 us on
+(3.4 mV at 45 us against 1.3 mV). With the end at 110 us the settle time read 33.33 us at 10 ns,
+33.33 us at 20 ns, 33.32 us at 30 ns, 33.36 us at 40 ns and 33.90 us at 50 ns. We took 30 ns, which
+also gave the 20 ns settle times within 0.1% at tt and ff_hot, where 40 ns moved ff_hot by 0.6%.
+
+**The decoder keeps its 5 ps step.** Its edges on 60 fF are 45 to 85 ps over corners, so a tenth of
+the fastest is 4.5 ps. At tt a 10 ps or 20 ps largest step gave the same delay (524 ps) and an edge of
+62 ps against 63 ps, in 44 s and 26 s against 74 s of simulation, but at 20 ps the simulator took
+steps of up to 10.6 ps inside a 53 to 70 ps edge. The gain_step bench keeps its 2 ns step, which its
+deck already explains.
