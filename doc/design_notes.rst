@@ -788,7 +788,8 @@ prbs      10 ps to 25 ps  tt       166 s       79 s       96.34%                
 ========  ==============  =======  ==========  =========  ====================  ====================
 
 The receive figures are the smallest and largest step between settings, and the power-up figures the
-settle time and the offset. The 40 runs of ``powerup_mismatch`` (20 samples at ff_hot and at ss_cold)
+settle time and the offset. The other corners of these three benches, run once after the change, give
+the CI run's figures within 0.0002 dB and 0.02%. The 40 runs of ``powerup_mismatch`` (20 samples at ff_hot and at ss_cold)
 took 1,973 s of CPU here after the change, against 4,255 s in the CI run, and every sample's offset is
 within 0.007 mV of the CI run's (largest 5.4469 mV, at ff_hot sample 17, in both). Scaled by each
 bench's ratio of after to before here (the power-up bench's for ``powerup_mismatch``), the six benches
