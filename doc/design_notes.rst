@@ -789,11 +789,11 @@ prbs      10 ps to 25 ps  tt       166 s       79 s       96.34%                
 
 The receive figures are the smallest and largest step between settings, and the power-up figures the
 settle time and the offset. The other corners of these three benches, run once after the change, give
-the CI run's figures within 0.0002 dB and 0.02%. The 40 runs of ``powerup_mismatch`` (20 samples at ff_hot and at ss_cold)
-took 1,973 s of CPU here after the change, against 4,255 s in the CI run, and every sample's offset is
-within 0.007 mV of the CI run's (largest 5.4469 mV, at ff_hot sample 17, in both). Scaled by each
-bench's ratio of after to before here (the power-up bench's for ``powerup_mismatch``), the six benches
-fall from 9,404 s of CPU in the CI run to about 3,500 s.
+the CI run's figures within 0.0002 dB and 0.02%. The 40 runs of ``powerup_mismatch`` (20 samples at
+ff_hot and at ss_cold) took 1,973 s of CPU here after the change, against 4,255 s in the CI run, and
+every sample's offset is within 0.007 mV of the CI run's (largest 5.4469 mV, at ff_hot sample 17, in
+both). Scaled by each bench's ratio of after to before here (the power-up bench's for
+``powerup_mismatch``), the six benches fall from 9,404 s of CPU in the CI run to about 3,500 s.
 
 **The power-up bench's slow tail went wrong with a 100 ns step.** At ss_hot the settle time read
 39.97 us against 33.34 us, because the error to the final values decayed too slowly from 30 us on
