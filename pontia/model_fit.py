@@ -128,16 +128,21 @@ def quotient(denominator, tau):
     return a0, a1, a2
 
 
-def bandwidth(frequency, response, reference=REFERENCE_FREQUENCY):
-    """-3 dB frequency against the response at reference, searched upward from it."""
+def levels(frequency, response, reference):
+    """log10 of frequency, level in dB and the level 3 dB under the one at reference."""
     frequency = np.asarray(frequency, dtype=float)
     level = 20*np.log10(np.abs(np.asarray(response)))
     if not frequency[0] <= reference <= frequency[-1]:
         raise MeasurementError(f"the sweep {frequency[0]:g} to {frequency[-1]:g} Hz misses {reference:g} Hz")
     logf = np.log10(frequency)
-    target = np.interp(math.log10(reference), logf, level) - 3
-    start = np.searchsorted(frequency, reference)
-    for index in range(max(start, 1), len(frequency)):
+    return logf, level, np.interp(math.log10(reference), logf, level) - 3
+
+
+def bandwidth(frequency, response, reference=REFERENCE_FREQUENCY):
+    """-3 dB frequency against the response at reference, searched upward from it."""
+    logf, level, target = levels(frequency, response, reference)
+    start = np.searchsorted(logf, math.log10(reference))
+    for index in range(max(start, 1), len(logf)):
         if level[index] < target <= level[index - 1]:
             share = (level[index - 1] - target)/(level[index - 1] - level[index])
             return 10**(logf[index - 1] + share*(logf[index] - logf[index - 1]))
@@ -146,14 +151,9 @@ def bandwidth(frequency, response, reference=REFERENCE_FREQUENCY):
 
 def low_corner(frequency, response, reference=10e6):
     """-3 dB frequency against the response at reference, searched downward from it."""
-    frequency = np.asarray(frequency, dtype=float)
-    level = 20*np.log10(np.abs(np.asarray(response)))
-    if not frequency[0] <= reference <= frequency[-1]:
-        raise MeasurementError(f"the sweep {frequency[0]:g} to {frequency[-1]:g} Hz misses {reference:g} Hz")
-    logf = np.log10(frequency)
-    target = np.interp(math.log10(reference), logf, level) - 3
-    start = np.searchsorted(frequency, reference)
-    for index in range(min(start, len(frequency) - 1), 0, -1):
+    logf, level, target = levels(frequency, response, reference)
+    start = np.searchsorted(logf, math.log10(reference))
+    for index in range(min(start, len(logf) - 1), 0, -1):
         if level[index - 1] < target <= level[index]:
             share = (level[index] - target)/(level[index] - level[index - 1])
             return 10**(logf[index] - share*(logf[index] - logf[index - 1]))
