@@ -211,11 +211,11 @@ DC servo
 The servo senses OUTP and OUTN through 200 kOhm, amplifies the difference in a PMOS pair whose NMOS
 mirror is cascoded on its output side, and drives SG. SG carries the loop's dominant pole (XCI, 18 pF,
 with the zero of XRZ in series). A differential NMOS pair compares SG with VREF and turns it into a
-control current Ic out of a 40 uA tail. Ic drives three outputs on IN:
+control current Ic out of a 120 uA tail. Ic drives three outputs on IN:
 
 - a fine PMOS source with 8 kOhm of degeneration on each side and a 2 MHz RC on its gate, which
   carries the dark current with low noise,
-- a coarse PMOS source, 25 (Ic - 18 uA), which is off in the dark and carries the mean photocurrent,
+- a coarse PMOS source, 6.25 (Ic - 36 uA), which is off in the dark and carries the mean photocurrent,
 - an NMOS sink, 6 (10 uA - 4 Ic), which is off above Ic = 2.5 uA and lets the servo pull current out
   of IN where mismatch asks for it.
 
@@ -229,8 +229,8 @@ transimpedance Zt(g) from IN to OUTP - OUTN at setting g, the loop gain is ::
 
   T(s) = gm1 (ro || (RZ + 1/(s C))) gc K Zt(g)
 
-which crosses unity near fc = gm1 gc K Zt(g) / (2 pi C). K is 1 in the dark (fine source), 26 once the
-coarse source is on and 25 in the sink's range. At tt the op bench gives gm1 = 14.7 uS, ro = 15.6 MOhm,
+which crosses unity near fc = gm1 gc K Zt(g) / (2 pi C). K is 1 in the dark (fine source), about 6
+once the coarse source is on and 24 in the sink's range. At tt the op bench gives gm1 = 14.7 uS, ro = 15.6 MOhm,
 gc = 0.174 mS and a C of 15.3 pF (XCI is only partly inverted at 0.28 V). A scratch deck with the servo
 replaced by a fixed current gives Zt = 163, 343, 737 and 1644 Ohm at settings 0 to 3.
 
@@ -243,13 +243,85 @@ Setting, dark  T, expected  T at 1 Hz    fc expected  fc simulated
 3              65           54           43.7 kHz     36.2 kHz
 =============  ===========  ===========  ===========  ===========
 
-The simulated figures come from the stability bench at tt. The expression reads 21 to 24% high
-throughout. With 0.25 mA of mean photocurrent the coarse source
-raises the loop gain about 18 times, and the crossing at setting 3 moves to 1.4 MHz at tt and
-1.8 MHz at ff_cold. XRZ puts a zero near 500 kHz for those crossings. The smallest margin over all
-settings, dark and with the mean, swept from 1 Hz, is 65 deg at ff_cold and ff_hot, 73 deg at tt and
-82 deg at ss_cold and ss_hot (stability bench at each corner). The servo's own noise is 33 nA at tt (noise bench, the
-sum of the share_xservo_* lines), mostly the fine source and its degeneration.
+The simulated figures come from the stability bench at tt, on the first cut of the servo, whose dark
+loop the present one keeps. The expression reads 21 to 24% high throughout. With 0.25 mA of mean
+photocurrent the loop gain is about 10 times the dark one (next paragraph). The smallest margin over
+all settings, dark and with the mean, swept from 1 Hz, is 78.8 deg at ff_cold, 81.2 deg at ff_hot,
+81.4 deg at tt, 83.6 deg at ss_hot and 88.1 deg at ss_cold (stability bench at each corner). The
+servo's own noise is 33 nA at tt (noise bench, the sum of the share_xservo_* lines), mostly the fine
+source and its degeneration.
+
+**Loop gain in light.** Broken at SG, the loop is ::
+
+  T(s) = gm1 Zf(s) S Zt(s) / ((1 + s/ps) (1 + s/pk)),   Zf = ro || (RZ + 1/gw + 1/(s C))
+
+with S = dI/dSG = gc (Kf + Kc) the slope from SG to the current into IN, Kf the fine source's gain from
+Ic and Kc the coarse source's, 1/gw the impedance of CW's diode XMNW, ps the sense pole (200 kOhm
+against the sense pair's gates, near 8 MHz) and pk the pole of the output path in use: the fine gate's
+RC at FG (2 MHz) in the dark, the coarse diode's gate YC in light. NQ, the diode that feeds both, is
+above 9 MHz in the dark and higher in light. Below the zero at 1/(2 pi (RZ + 1/gw) C), T falls as 1/f
+and crosses near fc = gm1 S Zt / (2 pi C). Above it T levels off at gm1 (RZ + 1/gw) S Zt until pk and
+ps take it down, and there the phase passes -150 deg. The lit response peaks when that level is
+still high near those poles, since |1 + T| then falls below 0.84 (1.5 dB).
+
+The dark loop has Kc = 0 and Kf = 1, and crosses at 4 to 125 kHz, far below the zero. In light the
+old servo's slope was 26 times the dark one, because the coarse mirror added Kc = 25 once Ic passed
+30 uA, while gc moved little (XMTA went from 7.5 to 40 uA, out of the 55 uA tail). With
+RZ + 1/gw = 25 kOhm the level above the zero stayed near 1 up to 5 MHz, and |T| was still 0.54 at
+-158 deg there (stability, tt, setting 3). The slope cannot simply be made constant. SG must stay
+between the cascode's lower limit in the dark and the sense pair's saturation in light, and XCI's
+leakage, which becomes an output offset of I/gm1, rises with SG. The mean has to fit into about
+0.2 V of SG, so the slope in light must be near 1 mS or more, 6 to 12 times the dark one. We therefore
+cut the coarse gain to 6.25 with a 120 uA tail (Ic reaches 60 to 80 uA with the mean), and cut
+RZ + 1/gw from 25 to about 4.7 kOhm (XRZ 3 kOhm, and CW's diode at 20 uA instead of 5 uA). The scratch
+op at tt, setting 3, dark and at 0.25 and 0.26 mA, gives:
+
+============================  ===============  ===============
+Quantity at tt, setting 3     Old servo        Present servo
+============================  ===============  ===============
+Slope S in the dark           166 uS           186 uS
+Slope S with 0.25 mA          4.31 mS          2.29 mS
+gc with 0.25 mA               203 uS           389 uS
+Kf + Kc with 0.25 mA          21.2             5.9
+Ratio of slopes               26               12.3
+T ratio at 10 kHz (bench)     21.2             10.0
+|T| at 1 MHz with 0.25 mA     1.86             0.34
+Smallest abs(1 + T), lit      0.54 at 4.4 MHz  0.93 at 6.3 MHz
+============================  ===============  ===============
+
+The ratio of |T| lit to dark at 10 kHz comes from the stability bench at tt, setting 3. The slopes
+predict it within 23% (Zt and XCI differ between dark and light by the same factor 0.8 in both
+servos). The remaining ratio of 10 keeps the lit low corner at setting 3 above 285 kHz: a tenfold
+dark crossing of 29 to 66 kHz. Candidates that we rejected by analysis:
+
+- A resistor-degenerated pair with a larger tail, for a linear Ic. It needs about 0.3 V of drop
+  under a gate at 0.4 to 0.6 V, which the pair and its tail do not have.
+- A coarse path slowed on purpose. The lag and lead it adds stay clear of the crossing only if its
+  pole sits below fc / (1 + Kc), 100 to 200 Hz at setting 0, which asks for about 10 MOhm and 100 pF.
+
+The attempts, each on ac_lit unless named otherwise:
+
+1. Coarse gain 4 (XMPC 16 times XMPCD, XMPL 9 uA), tail 150 uA, the Ic mirrors doubled. In the dark
+   XMTA carried 7 uA of 150 and SG fell to 0.31 V, with XMSC 27 mV and XMTT 31 mV into triode (op,
+   tt). VREF was raised by 0.1 V (XRR 350 kOhm).
+2. The same with VREF raised. The peak at setting 3 fell from 5.3 to 2.0 dB and the low corner from
+   1959 to 1074 kHz at tt, with the lit to dark ratio at 7.1 (stability, tt). The level above the
+   zero was still too high, with |1 + T| at 0.80 near 6.6 MHz.
+3. XRZ 6 kOhm as well. Peaking was 1.21 dB or less at the five corners and the setting-3 corner 293 to
+   490 kHz, but SG reached 0.70 V with the mean at ss_hot, 20 mV from the sense pair's triode edge,
+   and the lit output offset rose from 5.0 to 7.8 mV at ff_hot (scratch op), since XCI leaks more at
+   the higher SG.
+4. Coarse gain 6.25 (XMPC 25 times XMPCD), tail 120 uA, XRR 330 kOhm, XRZ 6 kOhm. The lit offsets fell
+   back to 0.9 to 6.8 mV (scratch op, five corners), but the peak at setting 3 rose to 1.67 dB at
+   ff_cold and 1.65 dB at ff_hot. XRR at 300 kOhm had left XMSC 12 mV into triode in the dark at
+   ff_hot (op).
+5. XRZ 3 kOhm. The peak at setting 3 was 1.37 dB at ff_cold.
+6. CW's diode at 20 uA. At 5 uA it had been about 7 kOhm of the zero's resistance. The peak at
+   setting 3 fell to 0.73 dB at ff_cold, and the lit low corners now read 62 to 453 kHz. XRZ at
+   1 kOhm gave 0.56 dB at ff_cold but raised the peaks at settings 1 and 2, so it stays at 3 kOhm.
+
+Attempts 1 to 6 share one cause of the remaining miss, the slope that the SG range imposes. The lit
+low corner at setting 3 stays on the pending list.
 
 **Standing current.** Over 20 mismatch samples at ss_cold the servo's net current spans -12.5 to
 37.9 uA (sigma 9.5 uA, servo_op bench), against 7.5 uA nominal. The first cut could only source, and
@@ -258,27 +330,32 @@ Its full scale is six times XMPT, 39 uA at ss_cold, so the current that the serv
 IN (servo_reserve_ua) is 47 uA nominal, which is 4.9 sigma, and 25 uA in the worst sample. The
 servo_reserve row asks for 10 uA in every sample.
 
-**Headroom at ff_hot.** SG is held within 0.1 V of VREF, which is one mirror Vgs plus 0.25 V, so SG
-tracks the lower limit of the cascoded mirror, Vgs of XMSM2 plus the saturation voltage of XMSC. The
-stack from VSS is XMSM2 (0.18 V), XMSC (to SG at 0.45 to 0.56 V), and from VDD the tail XMST and the
-pair XMSA. The pair's tail XMTT sits at SG less the pair's Vgs. The op bench at ff_hot, dark and with
-0.25 mA of mean photocurrent, gives these saturation margins:
+**Headroom at ff_hot.** VREF is one mirror Vgs plus 0.33 V. SG sits 0.05 to 0.31 V under it in the
+dark and at most 0.09 V over it with the mean, so SG tracks the lower limit of the cascoded mirror,
+Vgs of XMSM2 plus the saturation voltage of XMSC. The stack from VSS is XMSM2 (0.18 V), XMSC (to SG
+at 0.34 to 0.67 V), and from VDD the tail XMST and the pair XMSA. The pair's tail XMTT sits at SG less
+the pair's Vgs. A scratch op at ff_hot, setting 3, dark and with 0.25 mA of mean photocurrent, gives
+these saturation margins:
 
 ==========================  =======  ============
 Device                      Dark     0.25 mA mean
 ==========================  =======  ============
-XMST, amplifier tail        126 mV   125 mV
-XMSA, amplifier pair        289 mV   177 mV
-XMSM2, mirror               36 mV    40 mV
-XMSC, cascode               132 mV   240 mV
-XMTT, transconductor tail   99 mV    138 mV
-XMNF, fine diode's pull     434 mV   68 mV
-XMPF, fine source           474 mV   246 mV
+XMST, amplifier tail        -1 mV    -1 mV
+XMSA, amplifier pair        439 mV   155 mV
+XMSM2, mirror               34 mV    44 mV
+XMSC, cascode               24 mV    298 mV
+XMTT, transconductor tail   72 mV    129 mV
+XMNF, fine diode's pull     710 mV   -159 mV
+XMPF, fine source           708 mV   165 mV
 ==========================  =======  ============
 
-Every device that carries current in the dark is saturated at every corner, by 36 mV or more (XMSM2 at
-ff_hot, op bench). With the mean present at ss_hot, XMNF leaves saturation by 68 mV: the fine source then stops
-following Ic and the coarse source carries the rest, and the loop still holds the offset at 0.9 mV (scratch op with the mean, ss_hot).
+In the dark every servo device except XMST is saturated at every corner, by 24 mV or more (XMSC at
+ff_hot, op bench). XMST sits at its saturation edge at ff_hot and 18 mV inside triode at ss_hot, as it
+did before the lit rework, since its drain follows the sense pair's common mode and not SG. With the
+mean present XMNF leaves saturation by 106 to 194 mV at ss_cold, ss_hot and ff_hot: the fine source
+then stops following Ic and the coarse source carries the rest. The lit output offset is 0.9 mV at
+ss_cold, 1.7 mV at tt, 2.8 mV at ss_hot and 6.8 mV at ff_hot against 0.9, 1.3, 2.0 and 5.0 mV
+before (scratch op, setting 3). SG is then at most 0.67 V, and XMSA keeps 58 mV at ss_hot.
 
 **IN range.** A scratch copy of the input stage with longer XRA and XRB moved IN to 0.30 V (ss_cold)
 to 0.53 V (ff_hot), and one with shorter loads to 0.21 to 0.40 V, each with XRIN resized for a dark
@@ -327,8 +404,9 @@ Failures met while building it:
   tracks the mirror's Vgs, which keeps SG low, and XCI's channel sits on CW, about 0.3 V below SF. The
   offset with the mean at ff_hot fell to 2.3 mV.
 - **The loop crossed too high with the mean present.** The coarse source multiplies the loop gain, and
-  the crossing at setting 3 reached 600 kHz with 39 deg of margin at ff_hot (stability). XRZ adds a zero
-  near 500 kHz.
+  the crossing at setting 3 reached 600 kHz with 39 deg of margin at ff_hot (stability). XRZ added a zero
+  near 500 kHz. That held the margin but let the lit response peak, and the lit loop gain was later
+  cut instead (Loop gain in light).
 - **The fine source's own capacitance undid its degeneration.** A 20 um by 1 um output device gave
   48.6 nA of servo noise at tt (noise), because its source capacitance shorts 8 kOhm above about
   100 MHz. A 4 um by 0.5 um device keeps the degeneration to 700 MHz, 31 to 33 nA.
@@ -388,10 +466,23 @@ the five corners, the highest at ff_cold and setting 3 (``signoff sim`` at each 
 06719f0). Extending the sweep from 100 kHz down to 100 Hz took the ac bench at tt from 13.9 to 14.5 s
 of CPU time.
 
-With 0.25 mA of mean photocurrent the coarse source raises K about 25 times. A scratch copy of the ac
-deck at tt with that mean gives corners of 166, 398, 1018 and 1959 kHz, and the response peaks by
-5.3 dB at 4.5 MHz at setting 3 (2.4 dB at setting 2, 1.0 dB at setting 1). No row covers the lit
-response yet, since the ac rows run in the dark.
+With 0.25 mA of mean photocurrent the old coarse source raised K about 25 times, and the ac_lit bench
+at tt gave corners of 166, 398, 1018 and 1959 kHz and a peak of 5.3 dB at 4.5 MHz at setting 3. With
+the coarse gain cut to 6.25 and the zero's resistance to 4.7 kOhm (Loop gain in light), ac_lit gives:
+
+=======  ===========  ===============  ============
+Corner   Peak         Lit corners      Dark corners
+=======  ===========  ===============  ============
+tt       0.66 dB      79 to 377 kHz    29 to 127 kHz
+ss_cold  0.89 dB      62 to 310 kHz    102 to 165 kHz
+ss_hot   0.59 dB      70 to 312 kHz    32 to 112 kHz
+ff_cold  0.73 dB      90 to 453 kHz    32 to 158 kHz
+ff_hot   0.73 dB      85 to 410 kHz    11 to 113 kHz
+=======  ===========  ===============  ============
+
+The peak is the largest over the four settings with the mean, and the corners span settings 0 to 3
+(``signoff sim`` of ac_lit and ac at each corner). Only setting 3 is above 285 kHz with the mean.
+The dark peaks are 0.93 dB or less (ac, ss_cold, setting 0).
 
 Gain stage and output buffer
 ----------------------------
