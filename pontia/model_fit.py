@@ -64,7 +64,10 @@ def read_complex(path, vectors):
 def fit_rational(frequency, response, numerator_order, denominator_order, band=FIT_BAND):
     """Least-squares rational fit by Sanathanan-Koerner iteration, on relative error within band.
 
-    Refuses a fit with a pole in the right half-plane or one that misses the data by more than 50%.
+    Errors count relative to the response, or to a thirtieth of its value at the reference frequency
+    where it has fallen further, so the fit does not spend itself on the stop band. Refuses a fit with a
+    pole in the right half-plane or one that misses the data by more than 50% where the response is
+    within 20 dB of its reference value.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
@@ -75,12 +78,16 @@ def fit_rational(frequency, response, numerator_order, denominator_order, band=F
                                f"too few for {unknowns} coefficients")
     if np.any(response[inside] == 0):
         raise MeasurementError("the response is zero inside the fit band")
+    if not frequency[0] <= REFERENCE_FREQUENCY <= frequency[-1]:
+        raise MeasurementError(f"the sweep {frequency[0]:g} to {frequency[-1]:g} Hz misses "
+                               f"{REFERENCE_FREQUENCY:g} Hz")
+    reference = np.interp(math.log10(REFERENCE_FREQUENCY), np.log10(frequency), np.abs(response))
 
     # Frequencies are scaled to the band's top so that the columns stay near unity.
     scale = 2*math.pi*band[1]
     x = 2j*math.pi*frequency[inside]/scale
     h = response[inside]
-    weight = 1/np.abs(h)
+    weight = 1/np.maximum(np.abs(h), reference/30)
     previous = np.ones_like(h)
     for _ in range(ITERATIONS):
         columns = [x**k for k in range(numerator_order + 1)] + [-h*x**k for k in range(1, denominator_order + 1)]
@@ -96,9 +103,11 @@ def fit_rational(frequency, response, numerator_order, denominator_order, band=F
                       tuple(denominator/scale**np.arange(denominator_order + 1)))
     if np.any(fitted.poles().real >= 0):
         raise MeasurementError(f"the fit has a pole in the right half-plane: {fitted.poles()}")
-    error = np.max(np.abs(fitted(2j*math.pi*frequency[inside])/h - 1))
+    judged = np.abs(h) >= reference/10
+    error = np.max(np.abs(fitted(2j*math.pi*frequency[inside][judged])/h[judged] - 1))
     if error > 0.5:
-        raise MeasurementError(f"the fit misses the response by {100*error:.0f}% within the band")
+        raise MeasurementError(f"the fit misses the response by {100*error:.0f}% within 20 dB of its "
+                               f"reference value")
     return fitted
 
 

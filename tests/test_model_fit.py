@@ -170,3 +170,10 @@ def test_swing_limit_needs_both_signs(tmp_path):
     np.savetxt(tmp_path / "swing", np.stack([sweep, 0.3 + 0.1*sweep], axis=1))
     with pytest.raises(MeasurementError, match="sign"):
         swing_limit(tmp_path)
+
+
+def test_fit_is_not_spent_on_the_stop_band():
+    # A feed-through 60 dB down, which two poles cannot follow, lies outside the judged 20 dB.
+    response = two_poles(300e6, 2e9) + 1e-3*1000
+    fitted = fit_rational(FREQUENCY, response, 0, 2)
+    assert sorted(-fitted.poles().real/(2*math.pi))[0] == pytest.approx(300e6, rel=0.05)
