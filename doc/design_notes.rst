@@ -373,11 +373,10 @@ receiver's gain doubles before the servo follows. Each corner costs about 110 s 
 transients of 20.2 us with a 2 ns step); the power-up rows with 20 samples cost about 6.7 CPU minutes
 at each of their two corners, run in parallel by signoff.
 
-**Power-up and the other benches.** The receiver settles after the supply ramp in 9.5 to 12.7 us
-over the five corners, with at most 0.7 mV of output offset (powerup). Over 20 mismatch samples the
-offset is at most 3.3 mV at ff_hot and 3.4 mV at ss_cold (powerup_mismatch), where the first cut
-reached 30.5 mV. At tt, compression at setting 0 is 0.008 dB, the receive steps are 6.5 to 7.0 dB and
-the peaking at setting 3 is 0.29 dB.
+**Power-up and the other benches.** In the CI run of 6027279 the receiver settles after the supply
+ramp in 19.7 to 30.2 us over the five corners, with at most 0.34 mV of output offset (powerup). Over 20
+mismatch samples the offset is at most 5.3 mV at ff_hot and 4.8 mV at ss_cold (powerup_mismatch), where
+the first cut reached 30.5 mV. An earlier servo on the first-cut input stage settled in 9.5 to 12.7 us.
 
 Failures met while building it:
 
