@@ -262,12 +262,12 @@ RC at FG (2 MHz) in the dark, the coarse diode's gate YC in light. NQ, the diode
 above 9 MHz in the dark and higher in light. Below the zero at 1/(2 pi (RZ + 1/gw) C), T falls as 1/f
 and crosses near fc = gm1 S Zt / (2 pi C). Above it T levels off at gm1 (RZ + 1/gw) S Zt until pk and
 ps take it down, and there the phase passes -150 deg. The lit response peaks when that level is
-still high near those poles, since |1 + T| then falls below 0.84 (1.5 dB).
+still high near those poles, since ``|1 + T|`` then falls below 0.84 (1.5 dB).
 
 The dark loop has Kc = 0 and Kf = 1, and crosses at 4 to 125 kHz, far below the zero. In light the
 old servo's slope was 26 times the dark one, because the coarse mirror added Kc = 25 once Ic passed
 30 uA, while gc moved little (XMTA went from 7.5 to 40 uA, out of the 55 uA tail). With
-RZ + 1/gw = 25 kOhm the level above the zero stayed near 1 up to 5 MHz, and |T| was still 0.54 at
+RZ + 1/gw = 25 kOhm the level above the zero stayed near 1 up to 5 MHz, and ``|T|`` was still 0.54 at
 -158 deg there (stability, tt, setting 3). The slope cannot simply be made constant. SG must stay
 between the cascode's lower limit in the dark and the sense pair's saturation in light, and XCI's
 leakage, which becomes an output offset of I/gm1, rises with SG. The mean has to fit into about
@@ -285,11 +285,11 @@ gc with 0.25 mA               203 uS           389 uS
 Kf + Kc with 0.25 mA          21.2             5.9
 Ratio of slopes               26               12.3
 T ratio at 10 kHz (bench)     21.2             10.0
-|T| at 1 MHz with 0.25 mA     1.86             0.34
+abs(T) at 1 MHz with 0.25 mA  1.86             0.34
 Smallest abs(1 + T), lit      0.54 at 4.4 MHz  0.93 at 6.3 MHz
 ============================  ===============  ===============
 
-The ratio of |T| lit to dark at 10 kHz comes from the stability bench at tt, setting 3. The slopes
+The ratio of ``|T|`` lit to dark at 10 kHz comes from the stability bench at tt, setting 3. The slopes
 predict it within 23% (Zt and XCI differ between dark and light by the same factor 0.8 in both
 servos). The remaining ratio of 10 keeps the lit low corner at setting 3 above 285 kHz: a tenfold
 dark crossing of 29 to 66 kHz. Candidates that we rejected by analysis:
@@ -306,7 +306,7 @@ The attempts, each on ac_lit unless named otherwise:
    tt). VREF was raised by 0.1 V (XRR 350 kOhm).
 2. The same with VREF raised. The peak at setting 3 fell from 5.3 to 2.0 dB and the low corner from
    1959 to 1074 kHz at tt, with the lit to dark ratio at 7.1 (stability, tt). The level above the
-   zero was still too high, with |1 + T| at 0.80 near 6.6 MHz.
+   zero was still too high, with ``|1 + T|`` at 0.80 near 6.6 MHz.
 3. XRZ 6 kOhm as well. Peaking was 1.21 dB or less at the five corners and the setting-3 corner 293 to
    490 kHz, but SG reached 0.70 V with the mean at ss_hot, 20 mV from the sense pair's triode edge,
    and the lit output offset rose from 5.0 to 7.8 mV at ff_hot (scratch op), since XCI leaks more at
