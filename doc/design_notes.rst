@@ -639,7 +639,7 @@ data by more than 50% inside the band. The servo's corner is read from the recei
 10 MHz, and the bench then compiles the model with OpenVAF and runs its AC, ``.noise`` and a 1.25 Gb/s
 PRBS7 at 20 uA pp.
 
-**Agreement.** ``signoff sim signoff/pontia.toml model`` at commit e24441b on the extracted input stage:
+**Agreement.** The model bench in the CI run of 6027279, on the extracted input stage:
 
 .. list-table::
    :header-rows: 1
@@ -650,34 +650,48 @@ PRBS7 at 20 uA pp.
      - Eye (model)
      - Noise, model against transistors
    * - tt
-     - 0.9, 0.7, 1.5, 3.4%
-     - 931 against 900 MHz
+     - 0.9, 0.6, 1.2, 2.2%
+     - 920 against 900 MHz
      - 95.6%
-     - 210 against 208 nA
+     - 211 against 208 nA
+   * - ss_cold
+     - 1.5, 0.5, 0.8, 2.5%
+     - 821 against 802 MHz
+     - 92.9%
+     - 193 against 190 nA
    * - ss_hot
-     - 1.2, 1.0, 1.8, 3.6%
-     - 776 against 749 MHz
-     - 95.4%
-     - 230 against 227 nA
+     - 1.2, 0.8, 1.3, 2.1%
+     - 765 against 749 MHz
+     - 95.8%
+     - 231 against 228 nA
    * - ff_cold
-     - 0.9, 0.4, 1.1, 2.9%
-     - 1085 against 1055 MHz
-     - 91.4%
-     - 190 against 188 nA
+     - 0.9, 0.4, 1.0, 2.3%
+     - 1079 against 1055 MHz
+     - 90.7%
+     - 191 against 188 nA
+   * - ff_hot
+     - 0.7, 0.6, 1.3, 2.1%
+     - 981 against 961 MHz
+     - 96.4%
+     - 227 against 224 nA
 
-The largest error is at setting 3, where the peaking pair's zero pair lies near 4.6 GHz at the band's edge
-and the fit leaves the response up to 30% off above 3 GHz. A first try with a first-order numerator and a
-second-order denominator for ``Zt`` missed by 34 to 111% at settings 1 to 3, because the fit spent its
-freedom on the flat feed-through above 3 GHz. The third pole and second zero fixed it. The servo is a plain
-integrator, so the model's response below its corner falls at 20 dB per decade, while the transistors'
-servo, which has a pole of its own, falls more slowly below about 30 kHz. Neither the eye nor the
-bandwidth sees the difference.
+The largest error is at setting 3, where the peaking pair's zero pair lies near 4.6 GHz at the band's
+edge. A first try with a first-order numerator and a second-order denominator for ``Zt`` missed by 34 to
+111% at settings 1 to 3 (scratch fit of a tt run), because the fit spent its freedom on the flat
+feed-through above 3 GHz. The third pole and second zero fixed it. The first CI run of the bench (commit
+7b6e117) failed the fit of setting 3 at ss_cold: its relative error reached 62% near 4 GHz, where the
+response lies 50 dB under its 100 MHz value. The fit now floors each error's weight at a thirtieth of the
+100 MHz value and judges only the points within 20 dB of it, which also took the error at setting 3 and
+tt from 3.4 to 2.2%. The servo is a plain integrator, so the model's response below its corner falls at
+20 dB per decade, while the transistors' servo and MN1B's gate filter give a shelf between about 10 and
+200 kHz. Neither the eye nor the bandwidth sees the difference.
 
 **The model's fault.** The gain stage's tail mirror drawn at 7x in place of 70x (the ``gain_tail_ratio``
 fault) leaves the pair at 0.14 mA. The model, fitted to the faulty blocks, gives 59.5 dBOhm at setting 3
-against the 71.2 dBOhm of the intact receiver, and agrees with the faulty transistors within 3.6% on
-bandwidth (scratch copy at tt). The project row ``model_zt_max`` holds the model's transimpedance at
-setting 3 to the specification's 60 dBOhm, and it is the row that the fault fails.
+against the 71.2 dBOhm of the intact receiver, and agrees with the faulty transistors within 2.5% on
+bandwidth (scratch copy of commit 6027279 at tt). The project row ``model_zt_max`` holds the model's
+transimpedance at setting 3 to the specification's 60 dBOhm, and it is the row that the fault fails; the
+CI run of 6027279 caught it with the other two faults.
 
 Corners and crossings
 ---------------------
