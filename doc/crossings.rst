@@ -11,7 +11,7 @@ its schematic.
 Run
 ---
 
-The run was made at commit ``bd1b261`` by ``make crossings``. For each crossing it ran::
+The run was made at commit ``5714234`` by ``make crossings``. For each crossing it ran::
 
    signoff sim tools/crossings.toml startup decoder op balance_corners gain_block ac --corner CROSSING --samples 0
 
@@ -49,37 +49,41 @@ find met is marked with its status.
 =========================  =============================  ===========  ===================  ===========  ===================  ===========  ==========
 Row                        Limit                          ff_1v14_hot  ss_1v26_cold         ss_bcs_cold  ss_bcs_hot           ff_wcs_cold  ff_wcs_hot
 =========================  =============================  ===========  ===================  ===========  ===================  ===========  ==========
-``zt_max``                 at least 60 dBOhm              70.078       71.999               69.085       69.324               72.397       72.904
-``bw_g0``                  at least 700 MHz               1794.3       1632.8               1688.7       1630.7               1739         1716.8
-``bw_g1``                  at least 700 MHz               1034.7       995.39               1004.7       928.87               1064.5       1025.2
-``bw_g2``                  at least 700 MHz               942.31       926.61               943.02       859.3                976.9        923.24
-``bw_g3``                  at least 700 MHz               888.25       884.96               911.02       821.13               921.78       848.06
-``peaking_g0``             at most 1.5 dB                 0.1963       0.74212              0.71604      0.29851              0.49874      0.32921
-``peaking_g1``             at most 1.5 dB                 0.07         0.48965              0.29855      0.10915              0.30761      0.05911
-``peaking_g2``             at most 1.5 dB                 0.11855      0.19634              0.11532      0.15673              0.17956      0.10116
-``peaking_g3``             at most 1.5 dB                 0.19155      0.91716              0.86108      0.28705              0.58174      0.20574
-``gain_range``             at least 18 dB                 19.783       20.941               19.663       18.973               21.52        20.76
+``zt_max``                 at least 60 dBOhm              70.077       71.999               69.087       69.325               72.396       72.903
+``bw_g0``                  at least 700 MHz               1794.4       1632.3               1687.9       1627.9               1739.2       1717.5
+``bw_g1``                  at least 700 MHz               1035.3       995.13               1003.1       927.63               1065         1026.1
+``bw_g2``                  at least 700 MHz               942.51       926.45               942          858.71               977.08       923.58
+``bw_g3``                  at least 700 MHz               888.32       884.89               910.81       820.93               921.83       848.18
+``peaking_g0``             at most 1.5 dB                 0.19696      0.74316              0.71547      0.29409              0.49996      0.33067
+``peaking_g1``             at most 1.5 dB                 0.0585       0.48939              0.29548      0.1056               0.30966      0.06043
+``peaking_g2``             at most 1.5 dB                 0.0951       0.40296              0.24016      0.15125              0.23909      0.08123
+``peaking_g3``             at most 1.5 dB                 0.19186      0.91795              0.8615       0.2871               0.58233      0.20604
+``gain_range``             at least 18 dB                 19.782       20.94                19.662       18.97                21.52        20.761
 ``startup``                at most 10 us                  1.4814       1.5013               1.2505       1.4995               1.4663       1.2264
-``servo_standing``         at least 2 uA                  6.6108       15.395               21.148       15.697               9.2579       3.2341
-``pair_margin``            at least 50 mV                 76.682       174.36               102.91       **31.682** (missed)  224.69       163.01
-``booster_gain``           at least 4 V/V                 10.445       13.579               12.912       10.301               12.749       11.429
-``balance_gain_corners``   at most 1 dB                   0.33713      **1.0278** (missed)  0.49113      0.34733              0.84909      0.19068
-``balance_phase_corners``  at most 10 deg                 2.7062       3.3247               2.9207       2.9663               3.0916       3.0591
+``servo_standing``         at least 2 uA                  6.5745       15.396               21.184       15.731               9.2313       3.1818
+``pair_margin``            at least 50 mV                 76.683       174.36               102.95       **31.681** (missed)  224.66       163.01
+``booster_gain``           at least 4 V/V                 10.445       13.579               12.912       10.3                 12.748       11.428
+``balance_gain_corners``   at most 1 dB                   0.33907      **1.0279** (missed)  0.49386      0.34523              0.84739      0.1877
+``balance_phase_corners``  at most 10 deg                 2.7063       3.3247               2.9207       2.9663               3.0916       3.0592
 ``decoder_failures``       at most 0 count                0            0                    0            0                    0            0
-``decoder_edge``           at most 150 ps                 57           62                   76           83                   45           50
-``decoder_delay``          at most 2000 ps                481          596                  761          734                  406          409
+``decoder_edge``           at most 150 ps                 57           62                   77           85                   45           50
+``decoder_delay``          at most 2000 ps                474          573                  717          689                  407          406
 ``gain_stage_gain``        at least 4 dB                  4.786        7.2031               5.4793       4.3798               7.546        6.4706
 ``gain_stage_bandwidth``   at least 2.5 GHz               4.308        3.81                 4.3286       4.1817               3.9158       3.8616
 ``buffer_bandwidth``       at least 2.5 GHz               3.4592       4.0877               4.0559       3.277                4.2707       3.4653
 ``output_common_mode``     at least 0.25, at most 0.65 V  0.47231      0.40276              0.33516      0.38329              0.48886      0.54161
 ``buffer_sink_margin``     at least 0.05 V                0.21777      0.22405              0.15645      0.12465              0.31287      0.28708
+``lf_corner_g0``           at most 285 kHz                15.761       110.82               117.44       58.581               28.309       34.056
+``lf_corner_g1``           at most 285 kHz                87.83        99.212               111.83       96.466               84.487       73.503
+``lf_corner_g2``           at most 285 kHz                95.109       124.46               130.88       104.95               101.82       78.814
+``lf_corner_g3``           at most 285 kHz                113.76       181.96               176.33       125.93               142.88       96.12
 =========================  =============================  ===========  ===================  ===========  ===================  ===========  ==========
 
 Misses and failures
 -------------------
 
-- ``pair_margin`` at ss_bcs_hot: 31.682 mV against at least 50 mV (missed on the schematic)
-- ``balance_gain_corners`` at ss_1v26_cold: 1.0278 dB against at most 1 dB (missed on the schematic)
+- ``pair_margin`` at ss_bcs_hot: 31.681 mV against at least 50 mV (missed on the schematic)
+- ``balance_gain_corners`` at ss_1v26_cold: 1.0279 dB against at most 1 dB (missed on the schematic)
 
 Bench figures
 -------------
@@ -113,18 +117,18 @@ Figure                   ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_
 Figure                ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold  ff_wcs_hot
 ====================  ===========  ============  ===========  ==========  ===========  ==========
 ``decoder_failures``  0            0             0            0           0            0
-``decoder_delay_ps``  481          596           761          734         406          409
-``decoder_edge_ps``   57           62            76           83          45           50
-``pulldown_min_ua``   2.0075       2.7259        2.1816       1.448       3.7484       2.4126
+``decoder_delay_ps``  474          573           717          689         407          406
+``decoder_edge_ps``   57           62            77           85          45           50
+``pulldown_min_ua``   2.0074       2.7259        2.1816       1.448       3.7484       2.4126
 ``pulldown_max_ua``   2.0075       2.7259        2.1816       1.448       3.7484       2.4126
-``idle_idd_ua``       0.21814      0.00089754    0.00052365   0.0045197   0.012567     0.24786
+``idle_idd_ua``       0.30125      0.0016672     0.0012527    0.0068694   0.015314     0.33961
 ``float_setting``     0            0             0            0           0            0
 ``float_invalid``     0            0             0            0           0            0
-``float_pin_v``       0.010817     0.00053796    0.0010409    0.028393    0.00034294   0.0086929
+``float_pin_v``       0.014853     0.00092037    0.0017283    0.037741    0.00043553   0.011952
 ``mid_setting``       0            0             0            0           0            0
 ``mid_invalid``       0            0             0            0           0            0
 ``midpin_v``          0.43071      0.41846       0.3935       0.4547      0.38496      0.46662
-``midpin_idd_ua``     7.8401       0.035295      0.01273      1.6322      0.84003      12.046
+``midpin_idd_ua``     6.7563       0.027908      0.010152     1.3269      0.70682      10.361
 ====================  ===========  ============  ===========  ==========  ===========  ==========
 
 ``op``
@@ -133,36 +137,36 @@ Figure                ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_wcs
 =======================================  ===========  ============  ===========  ==========  ===========  ==========
 Figure                                   ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold  ff_wcs_hot
 =======================================  ===========  ============  ===========  ==========  ===========  ==========
-``in_v``                                 0.31027      0.30555       0.25834      0.28147     0.33545      0.35808
+``in_v``                                 0.31027      0.30555       0.25834      0.28147     0.33545      0.35807
 ``s2d_cm_v``                             1.018        1.1519        1.054        1.0398      1.1315       1.1155
-``s2d_offset_mv``                        -0.19743     -0.050858     -0.13008     -0.10949    -0.11614     -0.19553
+``s2d_offset_mv``                        -0.2346      -0.049217     -0.094594    -0.075539   -0.14915     -0.26228
 ``out_cm_v``                             0.38262      0.48808       0.37177      0.30617     0.56547      0.50929
-``out_offset_mv``                        0.34056      0.081986      0.19051      0.17493     0.199        0.36795
-``servo_ua``                             6.6108       15.395        21.148       15.697      9.2579       3.2341
-``servo_fine_ua``                        6.6753       15.395        21.148       15.699      9.2581       3.3587
-``servo_coarse_ua``                      0.040288     6.2237e-06    2.5711e-05   0.0065635   6.9533e-05   0.033734
-``servo_sink_ua``                        0.10474      7.9519e-06    7.5494e-06   0.0083833   0.00027286   0.15835
-``servo_reserve_ua``                     42.352       32.386        42.012       49.465      27.374       31.851
-``servo_control_ua``                     5.1823       14.647        22.169       15.361      7.2907       2.1941
-``servo_filter_v``                       0.34874      0.48397       0.51023      0.475       0.38637      0.30923
-``margin_servo_pair_mv``                 337.59       447.38        308.93       228.02      529.06       495.46
-``margin_servo_tail_mv``                 -17.262      46.511        20.203       -33.608     59.053       15.434
-``margin_servo_mirror_mv``               32.959       197.96        203.73       99.233      132.31       22.462
-``margin_servo_cascode_mv``              31.538       105.67        123.91       93.95       72.014       7.3335
-``margin_servo_control_mv``              457.97       452.25        287.14       265.35      597.36       630.96
-``margin_servo_transconductor_tail_mv``  48.876       57.126        58.762       44.279      56.633       56.409
-``margin_servo_pull_mv``                 509.07       337           143.5        193.5       562.75       723.96
-``margin_servo_mv``                      596.57       639.36        525.88       504.56      692.78       711.92
-``servo_margin_mv``                      -17.262      46.511        20.203       -33.608     56.633       7.3335
-``margin_follower_mv``                   555.06       644.08        633.78       640.59      558.19       558.76
-``margin_sink_mv``                       96.533       330.81        203.7        19.262      407.82       244.86
-``booster_gain``                         10.445       13.579        12.912       10.301      12.749       11.429
-``mn1b_gate_over_in``                    0.07633      0.12235       0.095545     0.070257    0.11809      0.097358
-``mn1b_source_over_in``                  4.9004       6.7976        6.1053       4.6954      6.4992       5.6605
-``mn1a_ua``                              92.278       66.001        62.779       74.002      80.103       90.322
-``mn1b_ua``                              92.074       65.957        62.644       73.891      80.004       90.157
-``margin_mn1a_mv``                       514.54       705.78        656.03       584.06      638.96       566.62
-``margin_mn1b_mv``                       623.2        816.43        766.29       692.2       750.4        673.64
+``out_offset_mv``                        0.40468      0.079339      0.13854      0.12068     0.25555      0.49357
+``servo_ua``                             6.5745       15.396        21.184       15.731      9.2313       3.1818
+``servo_fine_ua``                        6.6345       15.396        21.184       15.732      9.2315       3.3067
+``servo_coarse_ua``                      0.039388     7.983e-06     4.3782e-05   0.0064054   6.9042e-05   0.033344
+``servo_sink_ua``                        0.099346     7.7709e-06    7.3631e-06   0.0080141   0.00026531   0.15824
+``servo_reserve_ua``                     42.317       32.388        42.048       49.5        27.348       31.798
+``servo_control_ua``                     4.779        14.089        21.808       14.828      6.8019       1.9909
+``servo_filter_v``                       0.35475      0.48341       0.50138      0.46873     0.39818      0.3227
+``margin_servo_pair_mv``                 331.56       447.94        317.79       234.3       517.24       481.96
+``margin_servo_tail_mv``                 -17.269      46.512        20.217       -33.596     59.041       15.421
+``margin_servo_mirror_mv``               33.187       197.94        203.47       98.996      132.65       23.021
+``margin_servo_cascode_mv``              37.372       105.13        115.28       87.87       83.543       20.354
+``margin_servo_control_mv``              506.11       509.3         361.12       346.43      630.57       663.49
+``margin_servo_transconductor_tail_mv``  58.456       58.953        52.957       42.559      69.72        72.448
+``margin_servo_pull_mv``                 525.65       358.94        170.26       224.57      577.41       733.87
+``margin_servo_mv``                      597.14       639.34        525.48       504.14      693.15       712.82
+``servo_margin_mv``                      -17.269      46.512        20.217       -33.596     59.041       15.421
+``margin_follower_mv``                   555.02       644.08        633.81       640.62      558.16       558.7
+``margin_sink_mv``                       96.566       330.81        203.68       19.235      407.85       244.92
+``booster_gain``                         10.445       13.579        12.912       10.3        12.748       11.428
+``mn1b_gate_over_in``                    0.076331     0.12235       0.095542     0.070249    0.11809      0.097353
+``mn1b_source_over_in``                  4.9005       6.7976        6.1051       4.6948      6.4993       5.6604
+``mn1a_ua``                              92.313       65.999        62.744       73.969      80.129       90.373
+``mn1b_ua``                              92.071       65.957        62.646       73.892      80.002       90.151
+``margin_mn1a_mv``                       514.5        705.78        656.09       584.1       638.92       566.54
+``margin_mn1b_mv``                       623.19       816.43        766.31       692.21      750.39       673.61
 =======================================  ===========  ============  ===========  ==========  ===========  ==========
 
 ``balance_corners``
@@ -171,8 +175,8 @@ Figure                                   ff_1v14_hot  ss_1v26_cold  ss_bcs_cold 
 ===================  ===========  ============  ===========  ==========  ===========  ==========
 Figure               ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold  ff_wcs_hot
 ===================  ===========  ============  ===========  ==========  ===========  ==========
-``gain_error_db``    0.33713      1.0278        0.49113      0.34733     0.84909      0.19068
-``phase_error_deg``  2.7062       3.3247        2.9207       2.9663      3.0916       3.0591
+``gain_error_db``    0.33907      1.0279        0.49386      0.34523     0.84739      0.1877
+``phase_error_deg``  2.7063       3.3247        2.9207       2.9663      3.0916       3.0592
 ===================  ===========  ============  ===========  ==========  ===========  ==========
 
 ``gain_block``
@@ -213,17 +217,21 @@ Figure                  ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_w
 ==================  ===========  ============  ===========  ==========  ===========  ==========
 Figure              ff_1v14_hot  ss_1v26_cold  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold  ff_wcs_hot
 ==================  ===========  ============  ===========  ==========  ===========  ==========
-``zt100_g0_dbohm``  50.295       51.058        49.422       50.351      50.877       52.144
-``bw_g0_mhz``       1794.3       1632.8        1688.7       1630.7      1739         1716.8
-``peak_g0_db``      0.1963       0.74212       0.71604      0.29851     0.49874      0.32921
-``zt100_g1_dbohm``  56.237       57.843        55.702       56.295      57.717       58.451
-``bw_g1_mhz``       1034.7       995.39        1004.7       928.87      1064.5       1025.2
-``peak_g1_db``      0.07         0.48965       0.29855      0.10915     0.30761      0.05911
-``zt100_g2_dbohm``  63.413       65.123        62.634       63.117      65.228       65.914
-``bw_g2_mhz``       942.31       926.61        943.02       859.3       976.9        923.24
-``peak_g2_db``      0.11855      0.19634       0.11532      0.15673     0.17956      0.10116
-``zt100_g3_dbohm``  70.078       71.999        69.085       69.324      72.397       72.904
-``bw_g3_mhz``       888.25       884.96        911.02       821.13      921.78       848.06
-``peak_g3_db``      0.19155      0.91716       0.86108      0.28705     0.58174      0.20574
-``range_db``        19.783       20.941        19.663       18.973      21.52        20.76
+``zt100_g0_dbohm``  50.294       51.059        49.425       50.355      50.876       52.142
+``bw_g0_mhz``       1794.4       1632.3        1687.9       1627.9      1739.2       1717.5
+``peak_g0_db``      0.19696      0.74316       0.71547      0.29409     0.49996      0.33067
+``lf_g0_khz``       15.761       110.82        117.44       58.581      28.309       34.056
+``zt100_g1_dbohm``  56.234       57.844        55.709       56.3        57.712       58.445
+``bw_g1_mhz``       1035.3       995.13        1003.1       927.63      1065         1026.1
+``peak_g1_db``      0.0585       0.48939       0.29548      0.1056      0.30966      0.06043
+``lf_g1_khz``       87.83        99.212        111.83       96.466      84.487       73.503
+``zt100_g2_dbohm``  63.411       65.123        62.638       63.12       65.226       65.911
+``bw_g2_mhz``       942.51       926.45        942          858.71      977.08       923.58
+``peak_g2_db``      0.0951       0.40296       0.24016      0.15125     0.23909      0.08123
+``lf_g2_khz``       95.109       124.46        130.88       104.95      101.82       78.814
+``zt100_g3_dbohm``  70.077       71.999        69.087       69.325      72.396       72.903
+``bw_g3_mhz``       888.32       884.89        910.81       820.93      921.83       848.18
+``peak_g3_db``      0.19186      0.91795       0.8615       0.2871      0.58233      0.20604
+``lf_g3_khz``       113.76       181.96        176.33       125.93      142.88       96.12
+``range_db``        19.782       20.94         19.662       18.97       21.52        20.761
 ==================  ===========  ============  ===========  ==========  ===========  ==========

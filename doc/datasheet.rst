@@ -292,7 +292,7 @@ Four rows miss in this run and stand on the pending list (``signoff/pending``) w
 
 The crossings outside the signed-off corners (``doc/crossings.rst``) add two more: the nominal balance
 reaches 1.03 dB at ss, 1.26 V and -40 C, and the booster's saturation margin 31.7 mV at ss with bcs
-passives and 85 C (the Crossings document, run of commit bd1b261, before the servo's rework for light).
+passives and 85 C (the Crossings document, run of commit 5714234 by ``make crossings``).
 
 Plots
 ~~~~~
