@@ -698,8 +698,11 @@ Corners and crossings
 
 The balance bench also runs nominally at every corner (``balance_corners``), beside the locked rows that
 draw 20 mismatch samples at tt. ``make crossings`` runs each block's shortest bench once at six corners
-that CI does not sign off, and writes the Crossings document. Its figures below are from the run at
-commit 95be0a0.
+that CI does not sign off, and writes the Crossings document. The latest run, at commit 5714234 with the
+extracted input stage and the servo reworked for light, misses two rows: the booster's margin at ss with
+bcs passives and 85 C (31.7 mV against 50 mV) and the nominal balance at ss, 1.26 V and -40 C (1.03 dB
+against 1 dB). Both stand on the pending list. The paragraphs below are from the run at commit 95be0a0,
+on the first cut.
 
 **No corner outside sign-off.** signoff judges every row at every corner of a configuration and has no key
 for a corner that it should not sign off, and ``--at`` moves supply, temperature and parameters but not
