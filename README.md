@@ -144,6 +144,13 @@ SG13G2 kit under `$PDK_ROOT` and Python 3.11 with NumPy, pytest and matplotlib. 
 do not write or wrap its checks. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
+On a fresh machine with those tools, two commands set up and run everything:
+
+```
+python3 -m pip install pytest numpy matplotlib
+make test
+```
+
 | Command | What it does |
 |---|---|
 | `.ci/run` | installs pytest, NumPy and matplotlib, checks the tools, then runs the test command, `make test` |
