@@ -366,12 +366,89 @@ at every corner: below 2.5 uA of Ic the sink starts, and above 18 uA the coarse 
 noisy.
 
 **Gain steps.** The gain_step bench steps between adjacent settings each way with a 20 uA peak-to-peak
-tone at 100 MHz on 0.25 mA of mean. The tone is within 0.5 dB of its new amplitude in the first 100 ns
-window after every step at every corner. The largest offset is 1.2 mV at tt and 4.7 mV at ff_hot.
-It is the static offset, doubled for the 20 us that the loop needs after a step up, since the
-receiver's gain doubles before the servo follows. Each corner costs about 110 s of CPU time (six
-transients of 20.2 us with a 2 ns step); the power-up rows with 20 samples cost about 6.7 CPU minutes
-at each of their two corners, run in parallel by signoff.
+tone at 100 MHz on 0.25 mA of mean. The offset row takes the mean over windows of ten tone periods
+(100 ns) for 20 us after the step. In the CI run of 6027279 the tone settles within 0.5 dB in 0 to
+0.8 us at four corners and in 2.3 us at ss_cold, and the largest offset is 8.1 mV at tt, 19.6 mV at
+ss_cold, 10.8 mV at ss_hot, 9.0 mV at ff_cold and 15.4 mV at ff_hot. Each corner costs about 110 s of
+CPU time at tt and up to 13 minutes at ss_cold (six transients of 20.2 us with a 2 ns step). The
+window means of those records show three separate parts:
+
+- the servo's own offset in light, which every step up multiplies by the gain ratio until the loop
+  follows,
+- a kick on the steps to and from setting 0 (up to -19.6 mV at ss_cold on the step from 0 to 1),
+- a kick on the step from 2 to 3 (-8.1 mV at tt, -13.2 mV at ss_cold, 0.2 to 1 us after the step).
+
+**The servo's offset in light.** The servo holds OUTP - OUTN at its amplifier's input offset, which
+is the current error at SG divided by the sense pair's transconductance gm1. Two currents make that
+error in light. XCI's gate leakage Ileak must come out of XMSA, and the mirror's output XMSM2 carries
+more than its diode XMSM1, because the cascode holds XMSM2's drain SX 2 to 21 mV above SM. So ::
+
+  Vos = (Ileak + (I_SX - I_SM) - gds_pair dVds_pair) / gm1
+
+The scratch op with 0.25 mA of mean at setting 3 (extracted stage of the CI run of 6027279, the servo
+from cells/dc_servo.spice, a 0 V source in series with XCI's gate) gives:
+
+=========  ==========  ===========  ===========  ===========  =============  ==========
+Corner     XCI leak    Mirror gap   gm1          Expected     Op offset      SF - CW
+=========  ==========  ===========  ===========  ===========  =============  ==========
+tt         2.7 nA      7.7 nA       8.48 uS      1.2 mV       1.69 mV        0.41 V
+ss_cold    0.2 nA      2.7 nA       7.52 uS      0.4 mV       0.93 mV        0.36 V
+ss_hot     2.0 nA      9.5 nA       7.57 uS      1.5 mV       2.77 mV        0.48 V
+ff_cold    2.7 nA      5.9 nA       9.44 uS      0.9 mV       1.20 mV        0.34 V
+ff_hot     41.5 nA     19.0 nA      9.67 uS      6.3 mV       6.78 mV        0.49 V
+=========  ==========  ===========  ===========  ===========  =============  ==========
+
+The expected column leaves out the pair's drain term. It reads within 8% at ff_hot, where the
+leakage dominates, 1.3 to 1.4 times low at tt and ff_cold, and 2.4 times low at ss_cold and 1.8
+times at ss_hot, where the pair's drain-voltage difference (XMSA 0.30 V against XMSB 0.42 V at
+ss_hot, with XMSA 58 mV from triode) is of the same size. In the dark the same op gives 0.12 to 0.34 mV. The leakage alone explains the
+miss at ff_hot. A lone copy of XCI at ff_hot leaks 1.8, 6.4, 18 and 44 nA at 0.2, 0.3, 0.4 and
+0.5 V across its oxide (seven times more than at tt), and has 14.7, 17.5, 18.9 and 19.8 pF there. In
+the dark SF sits 0.21 to 0.25 V above CW at every corner, and at ss_cold XCI is then only about
+7 pF, so CW cannot rise. With the mean present SF rises by 0.14 (ss_cold) to 0.28 V (ff_hot),
+because the transconductor's pair moves from 3 to 17 uA of its 120 uA tail to 60 to 80 uA.
+
+The leakage term cannot be cut by scaling. For a fixed loop, gm1 / C is fixed, and Ileak / gm1 is
+the leakage per farad times C / gm1. Only a lower oxide voltage in light, a device that leaks less
+per farad, or a cancellation helps. Letting CW follow SG in light through a copy of Ic lowers the
+effective XCI by the same fraction that it lowers the oxide voltage, and to keep the loop positive
+that fraction must stay well under one. A PMOS capacitor between SF and VDD sees 0.6 to 0.9 V across
+its oxide, and leaks about as much as XCI at 0.5 V. A PMOS whose n-well sits at CW leaked under 1 nA at
+ff_hot with its gate 0.2 to 0.9 V above the well, but with its p+ gate it is not accumulated there,
+and we did not measure its capacitance.
+
+**Steps up multiply that offset.** The servo's current error sits at IN, so a step multiplies the
+output offset by the ratio of the transimpedances until the loop follows. With Zt = 163, 343, 737 and
+1644 Ohm at settings 0 to 3 the step from 1 to 2 should read 2.15 times the offset before it. The
+records give 2.24 (ff_hot, 6.48 to 14.51 mV), 2.22 (tt), 2.20 (ss_hot), 2.23 (ff_cold) and 2.22
+(ss_cold), within 5%, and the steps down halve it. For the 5 mV row the static offset in light must
+therefore stay under about 2.2 mV at every corner, before either kick is counted.
+
+**The kick on the steps to and from setting 0 is not the servo's DC current gap.** The scratch op
+gives the servo's lit current at settings 0, 1 and 2 as 263.2, 255.9 and 258.2 uA at tt and 229.6,
+238.2 and 247.4 uA at ff_hot. Were that gap an error current at IN, the step from 1 to 2 would read
+the static offset times 2.15 less the gap times Zt at setting 2, 1.7 mV at tt and 7.1 mV at ff_hot.
+The records read 3.5 and 14.5 mV, which the ratio alone gives, so most of the gap appears to be
+taken up by IN's level and never to reach the outputs. The kick on the step from 0 to 1 reads -6.5 mV at tt,
+-15.3 mV at ss_hot and -21.8 mV at ss_cold beyond the ratio term, and decays over 1 to 2 us, the
+lit loop's time constant, so it comes from the switching itself. Candidates are MN1B0's gate filter
+(XRGB0, XCGB0) after its drain swings by about 0.8 V, and F and GA during the copies' turn-off. A
+single-step scratch deck that probes GB0, F, GA and the servo's current is the next step, and we
+have not run it. The scratch op failed to converge at ss_cold at settings 0, 1 and 2, so ss_cold has
+no DC figure here.
+
+**Attempts on the static offset.** Each was checked in the scratch op at the five corners, dark and
+with 0.25 mA of mean, and neither was committed.
+
+1. A longer cascode and bias diode (XMSC and XMCB at 16 um by 4 um, from 8 um by 2 um), to hold SX at
+   SM when SG rises in light. SX still rose by 8 mV at ff_hot and the offset in light moved from
+   6.78 to 6.67 mV. The rise is therefore not the cascode's own output conductance, and we have not
+   found its cause.
+2. A copy of XCI from XMSB's drain SMT to CW, so that the mirror's side draws a matching leakage.
+   The offset in light fell to 4.68 mV at ff_hot, but the dark offset there went from 0.34 to
+   -1.80 mV, since SMT sits near 0.55 V in the dark and in light alike while SF moves by 0.28 V. It
+   also adds 18 pF on SMT, which puts a doublet near 26 and 53 kHz in the amplifier's gain, and the
+   stability and ac benches were not run on it.
 
 **Power-up and the other benches.** In the CI run of 6027279 the receiver settles after the supply
 ramp in 19.7 to 30.2 us over the five corners, with at most 0.34 mV of output offset (powerup). Over 20
