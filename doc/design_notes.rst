@@ -369,9 +369,9 @@ noisy.
 tone at 100 MHz on 0.25 mA of mean. The offset row takes the mean over windows of ten tone periods
 (100 ns) for 20 us after the step. In the CI run of 6027279 the tone settles within 0.5 dB in 0 to
 0.8 us at four corners and in 2.3 us at ss_cold, and the largest offset is 8.1 mV at tt, 19.6 mV at
-ss_cold, 10.8 mV at ss_hot, 9.0 mV at ff_cold and 15.4 mV at ff_hot. Each corner costs about 110 s of
-CPU time at tt and up to 13 minutes at ss_cold (six transients of 20.2 us with a 2 ns step). The
-window means of those records show three separate parts:
+ss_cold, 10.8 mV at ss_hot, 9.0 mV at ff_cold and 15.4 mV at ff_hot. ``signoff sim`` of the bench at
+ff_hot on commit 29cc63f gave the same figures to the last digit and took 11.4 minutes of CPU time
+(six transients of 20.2 us with a 2 ns step). The window means of those records show three separate parts:
 
 - the servo's own offset in light, which every step up multiplies by the gain ratio until the loop
   follows,
