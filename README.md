@@ -163,8 +163,9 @@ make test
 | `python3 doc/plot_datasheet.py --run build/signoff/pontia --commit HASH` | after a run, the datasheet's plots |
 
 CI took 19 minutes on 8 cores for commit 6027279 (`.ci/run` in a fresh clone, exit 0, SIGNOFF OPEN for
-pontia and SIGNOFF PASS for tia_input). The gain-step bench on the extracted stage and the mismatch
-samples take most of it.
+pontia and SIGNOFF PASS for tia_input), and 21 minutes for commit 76f2771, whose changes after 6027279
+are documents and pending reasons only and whose `spec/values.csv` equals that run's. The gain-step bench
+on the extracted stage and the mismatch samples take most of it.
 
 ## Pins
 
