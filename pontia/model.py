@@ -1,4 +1,3 @@
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pontia import MeasurementError, format_figure, read_vector, read_wrdata
 from pontia.eye import eye_height_pct
 from pontia.model_fit import (SETTINGS, bandwidth, fit_rational, input_parameters, low_corner, model_card,
                               noise_fit, read_complex, stage_parameters, transimpedance_parameters)
-from pontia.op import read_deck_figures
+from pontia.op import read_deck_figures, simulate
 from pontia.stability import SimulationError, environment
 
 SOURCE = "model/pontia_rx.va"
@@ -29,22 +28,6 @@ SERVO_REFERENCE = 10e6
 
 
 # RUNS
-
-def run_deck(directory, stem, text):
-    """Write and run one deck in directory and return what ngspice printed."""
-    deck = directory / f"{stem}.sp"
-    log = directory / f"{stem}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    errors = [line.strip() for line in output.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise SimulationError(f"{deck}: ngspice failed ({detail}), see {log}")
-    return output
-
 
 def deck(body, includes, root, before=()):
     """The body's title line, the includes, any further lines, then the rest of the body."""
@@ -102,7 +85,7 @@ def fit_parameters(directory, operating_point):
 
         # The servo is an integrator into IN, so its corner is its gain times the receiver's.
         corner = low_corner(frequency, blocks["receiver"], SERVO_REFERENCE)
-        midband = abs(np.interp(SERVO_REFERENCE, frequency, np.abs(blocks["receiver"])))
+        midband = np.interp(SERVO_REFERENCE, frequency, np.abs(blocks["receiver"]))
         parameters[f"ks{setting}"] = 2*np.pi*corner/midband
 
     frequency, blocks = responses[3]
@@ -125,10 +108,10 @@ def run_bench(header, netlist, directory, root):
         if not (root / name).is_file():
             raise SimulationError(f"{root / name} is missing")
 
-    log = run_deck(directory, "blocks", deck(BLOCKS, [header, netlist], root))
+    log = simulate(directory, deck(BLOCKS, [header, netlist], root), "blocks")
     operating_point = read_deck_figures(log, ["in_v", "out_cm_v", "stage_cm_v", "transistor_irn_rms_na"])
-    run_deck(directory, "swing", deck(SWING, [header, netlist], root,
-                                      [f".param stage_cm={operating_point['stage_cm_v']:.6g}"]))
+    stage_cm = f".param stage_cm={operating_point['stage_cm_v']:.6g}"
+    simulate(directory, deck(SWING, [header, netlist], root, [stage_cm]), "swing")
 
     parameters, responses = fit_parameters(directory, operating_point)
     (directory / "pontia_fit.spice").write_text(model_card(CARD, parameters))
@@ -136,9 +119,9 @@ def run_bench(header, netlist, directory, root):
     osdi = compile_model(root, directory)
     model_includes = [header, directory / "pontia_fit.spice"]
     loader = [".control", f"pre_osdi {osdi}", ".endc"]
-    log = run_deck(directory, "model_ac", deck(MODEL_AC, model_includes, root, loader))
+    log = simulate(directory, deck(MODEL_AC, model_includes, root, loader), "model_ac")
     model_noise = read_deck_figures(log, ["model_irn_rms_na"])["model_irn_rms_na"]
-    run_deck(directory, "model_prbs", deck(MODEL_PRBS, model_includes, root, loader))
+    simulate(directory, deck(MODEL_PRBS, model_includes, root, loader), "model_prbs")
 
     figures = {}
     for setting in SETTINGS:

@@ -230,11 +230,11 @@ def read_deck_figures(log, names):
     return values
 
 
-def simulate(directory, text):
+def simulate(directory, text, stem="op"):
     """Run the deck in directory and return what ngspice wrote to its standard output."""
-    deck = Path(directory) / "op.sp"
-    log = Path(directory) / "op.log"
-    messages = Path(directory) / "op.err"
+    deck = Path(directory) / f"{stem}.sp"
+    log = Path(directory) / f"{stem}.log"
+    messages = Path(directory) / f"{stem}.err"
     deck.write_text(text)
 
     # ngspice buffers its output but not its notes, which would land inside figure lines in one file.
