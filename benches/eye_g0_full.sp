@@ -1,0 +1,20 @@
+pontia eye of a 0.5 mA pp 1.25 Gb/s PRBS7 at the minimum setting
+.param cpd=0.5p
+.include benches/receiver.inc
+.include benches/pins_static.inc
+.include benches/prbs7_full.inc
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+alterparam g1 = 0
+alterparam g0 = 0
+reset
+save outp outn
+
+* The prbs bench's step, 32 points on a bit
+tran 25p 206n
+let diff = v(outp) - v(outn)
+wrdata eye_g0_full.txt diff
+.endc
+.end
