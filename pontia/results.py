@@ -464,7 +464,8 @@ def summary_cell(row, values):
     if not values:
         return "not measured"
     chosen = min(values, key=lambda value: margin(row, value.number))
-    where = chosen.corner if chosen.sample is None else f"{chosen.corner}, {len(values)} samples"
+    samples = sum(1 for value in values if value.corner == chosen.corner)
+    where = chosen.corner if chosen.sample is None else f"{chosen.corner}, {samples} samples"
     return f"{format_number(chosen.number)} ({where})"
 
 

@@ -201,3 +201,12 @@ def test_readme_markers_in_the_wrong_order_fail():
     readme = README.format(begin=README_END, end=README_BEGIN)
     with pytest.raises(ResultsError, match="before"):
         readme_text(readme, [(CONFIGURATION, RUN)], PENDING, "0123abc", ROOT)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_counts_the_samples_of_the_worst_corner_only(order):
+    from pontia.results import summary_cell
+    sampled = Row("row", "bench.figure", "mV", "", None, 20.0, False, ("slow", "fast"), 2)
+    values = [Value("slow", 0, 1.0), Value("slow", 1, 2.0), Value("fast", 0, 5.0), Value("fast", 1, 3.0),
+              Value("fast", 2, 4.0)][::order]
+    assert summary_cell(sampled, values) == "5 (fast, 3 samples)"
