@@ -14,7 +14,7 @@ xmpb OUTP PGATE VDD VDD sg13_lv_pmos w=100u l=0.3u ng=50    ; twin of xmpa
 * COMMON-MODE REFERENCE AND AMPLIFIER
 xmb2 IBN2 IBN2 VSS VSS sg13_lv_nmos w=2u l=1u ng=1          ; long L keeps the 1x copies close
 xmr VCMREF IBN2 VSS VSS sg13_lv_nmos w=2u l=1u ng=1         ; 1x into the replica
-xrr VDD VCMREF VSS rppd w=2u l=74u b=0                      ; 0.21 V at 20 uA, load width so it tracks the load
+xrr VDD VCMREF VSS rppd w=2u l=84u b=0                      ; 0.24 V at 20 uA, load width so it tracks the load
 xmct CTAIL IBN2 VSS VSS sg13_lv_nmos w=4u l=1u ng=2          ; 2x for a 40 uA amplifier tail
 xmia MIRROR CMS CTAIL VSS sg13_lv_nmos w=4u l=0.5u ng=2     ; 20 uA each
 xmib PGATE VCMREF CTAIL VSS sg13_lv_nmos w=4u l=0.5u ng=2   ; twin of xmia

@@ -583,6 +583,22 @@ drain at 0.95 V against 0.46 V on the diode. The diode and its copies moved to L
 of it from body effect with the bulk on VSS. An isolated well would remove it, but it is not among the
 specification's devices.
 
+**The PMOS sources kept too little margin at the cold corners.** Once the op_settings bench started an
+operating point at every setting, dark and with 0.25 mA of mean, the sources read 29.3 mV of margin at
+ss_cold, 36.7 mV at ff_cold and 40.4 mV at tt (``signoff sim`` of op_settings, commit bd8832f). Their
+drop is the replica's I R, which the constant-gm bias holds near 0.15 V at ss_cold, where the
+sources sit in moderate inversion with a saturation voltage of 0.12 V (op at ss_cold, setting 2). The
+replica XRR went from 74 to 84 um, a drop 13.5% larger, which also moves the load's share of the current
+up and the sources' current down. The sources now keep 55.4 mV at ss_cold and 67 to 103 mV elsewhere,
+and the follower's output common mode in the gain_block bench falls from 0.30 to 0.278 V at ss_cold, with
+the buffer sink's margin at ss_hot falling from 91 to 68 mV (``signoff sim`` of op_settings and
+gain_block at the five corners). An 87.5 um replica gave 65 mV at ss_cold but left the sink 60 mV.
+
+The gain stage's tail has 96 to 208 mV of margin at settings 1 to 3, and falls to -10.6 mV at ss_hot
+and 40 mV at ff_hot at setting 0, because the three setting-0 copies of each input device pull their
+current through the 1 kOhm loads and lower the S2D common mode, which is the stage's input common mode,
+by about 0.12 V (op_settings at ss_hot and ff_hot).
+
 Bias
 ----
 
