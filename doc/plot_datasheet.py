@@ -23,11 +23,12 @@ SKIP = 10
 SIZE = (6, 4)                  # inches at 100 dpi
 DPI = 100
 LIMIT_KB = 100
-PLOTS = ("transimpedance", "noise", "eye")
+PLOTS = ("transimpedance", "noise", "noise_light", "eye")
+LIGHT_CORNERS = ("tt", "ss_hot")
 
 
-def run_file(run, bench, name):
-    return Path(run) / "spec" / bench / CORNER / name
+def run_file(run, bench, name, corner=CORNER):
+    return Path(run) / "spec" / bench / corner / name
 
 
 def note(axes, commit):
@@ -65,6 +66,25 @@ def plot_noise(run, commit, output):
     axes.grid(True, which="both", linewidth=0.3)
     note(axes, commit)
     return save(figure, output / "datasheet_noise.png")
+
+
+# NOISE IN LIGHT
+
+def plot_noise_light(run, commit, output):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner in LIGHT_CORNERS:
+        mean, noise = read_vector(run_file(run, "noise_lit", "noise_vs_mean.txt", corner))
+        axes.plot(mean, noise, marker="o", label=corner)
+    axes.axhline(250, color="0.5", linestyle="--", linewidth=0.8, label="limit")
+    axes.set_xlabel("Mean photocurrent (uA)")
+    axes.set_ylabel("Input-referred noise, 1 to 700 MHz (nA rms)")
+    axes.set_title("Receiver noise against the mean photocurrent, setting 3")
+    axes.set_ylim(bottom=0)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="lower right", fontsize=8)
+    axes.text(0.99, 0.12, f"signoff run of {commit}", transform=axes.transAxes,
+              ha="right", va="bottom", fontsize=7, color="0.4")
+    return save(figure, output / "datasheet_noise_light.png")
 
 
 # EYE
@@ -136,7 +156,8 @@ def main(argv=None):
     parser.add_argument("--plots", nargs="+", choices=PLOTS, default=list(PLOTS), help="plots to draw")
     arguments = parser.parse_args(argv)
 
-    drawers = {"transimpedance": plot_transimpedance, "noise": plot_noise, "eye": plot_eye}
+    drawers = {"transimpedance": plot_transimpedance, "noise": plot_noise, "noise_light": plot_noise_light,
+               "eye": plot_eye}
     try:
         if not re.fullmatch(r"[0-9a-f]{7,40}", arguments.commit):
             raise MeasurementError(f"commit {arguments.commit!r} is not a hexadecimal hash")
