@@ -87,3 +87,48 @@ def test_example_prints_the_transimpedance_from_another_folder(tmp_path):
     figures = re.findall(r"^zt100_dbohm = (\S+)$", result.stdout, re.M)
     assert len(figures) == 1, result.stdout
     assert 60 < float(figures[0]) < 80
+
+
+# EVERY STARTING SETTING
+# A user's deck starts where it likes, so the operating point must be found straight away at each setting,
+# dark and lit, at the typical corner and at the slow, cold one.
+
+CODES = {0: (0, 0), 1: (0, 1), 2: (1, 1), 3: (1, 0)}
+CORNERS = {
+    "tt": ("mos_tt", "res_typ", "27", "1.2"),
+    "ss_cold": ("mos_ss", "res_wcs", "-40", "1.14"),
+}
+
+
+def example_at(tmp_path, corner, setting, photocurrent):
+    mos, res, temperature, supply = CORNERS[corner]
+    gain1, gain0 = CODES[setting]
+    text = EXAMPLE.read_text()
+    replacements = [
+        ("cornerMOSlv.lib mos_tt", f"cornerMOSlv.lib {mos}"),
+        ("cornerRES.lib res_typ", f"cornerRES.lib {res}"),
+        (".temp 27", f".temp {temperature}"),
+        (".include ../pontia.spice", f".include {INCLUDE}"),
+        ("Vdd vdd 0 1.2", f"Vdd vdd 0 {supply}"),
+        ("Ipd pd 0 dc 0 ac 1", f"Ipd pd 0 dc {photocurrent} ac 1"),
+        ("Rg1 vdd gain1 100", f"Rg1 {'vdd' if gain1 else '0'} gain1 100"),
+        ("Rg0 0 gain0 100", f"Rg0 {'vdd' if gain0 else '0'} gain0 100"),
+    ]
+    for old, new in replacements:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    deck = tmp_path / f"start_{corner}_{setting}_{photocurrent}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = re.findall(r"^zt100_dbohm = (\S+)$", result.stdout, re.M)
+    assert len(figures) == 1, result.stdout
+    return float(figures[0])
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("photocurrent", ["0", "0.25m"])
+def test_example_starts_at_every_setting(tmp_path, corner, photocurrent):
+    levels = [example_at(tmp_path, corner, setting, photocurrent) for setting in range(4)]
+    assert all(40 < level < 80 for level in levels), levels
+    assert all(later - earlier > 4 for earlier, later in zip(levels, levels[1:])), levels
