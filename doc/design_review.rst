@@ -26,9 +26,8 @@ First review
      - ``balance`` bench, 20 mismatch samples at setting 3, and the per-corner ``ac`` rows.
    * - R2. The noise budget missed its largest terms and exceeded 250 nA at ff_hot.
      - Serious
-     - Open. The cross-coupled regulation removed the tail's common-mode noise and the slow replica
-       network, and the servo's noise was cut, but the booster pair, the IN sink, MF and MN1A still give
-       311 to 424 nA over corners. Three attempts are recorded in the design notes.
+     - Closed by the reworked input stage of F1 below. The noise row is met at every corner on the
+       extracted stage, 228 nA at worst (ss_hot, CI run of 6027279).
      - ``noise`` bench at every corner, with each device's share in its run folder.
    * - R3. The mean photocurrent unbalanced the input pair and cost up to 1.1 dB at setting 0.
      - Serious
@@ -39,8 +38,8 @@ First review
    * - R4. The regulation amplifier had no DC operating point with an NMOS pair on IN.
      - Serious
      - A PMOS pair on IN, DC coupled to MN1A's gate through an rppd load over a diode replica of MN1A.
-       No coupling capacitor in the loop. Open in part: the pair's saturation margin is below 50 mV at
-       tt, ss_hot and ff_hot.
+       No coupling capacitor in the loop. The pair's saturation margin, once below 50 mV, is 62.6 mV
+       or more since F1 (CI run of 6027279).
      - ``op`` bench (saturation margins), ``regulation`` margin in ``stability`` from 10 kHz.
    * - R5. The output common mode fell below its range at ss_cold, with the sinks in triode.
      - Serious
@@ -88,7 +87,7 @@ Second review
        budgets.
      - Serious
      - Fixed by the topology change of R1. No mirror ratio is left. MN1A and MN1B carry 0.36 mA each at
-       tt. The noise part stays open under R2.
+       tt. The noise part closed with R2.
      - ``balance``, ``power`` and ``noise`` benches.
    * - 2. The cross-coupled input pair was missing. MP2B saw an AC ground and MN1B was only a common
        source.
