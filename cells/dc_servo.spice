@@ -1,9 +1,13 @@
 .subckt dc_servo VDD VSS IN OUTP OUTN IBP
 
 * BIAS
+* Every mirror of the bias current hangs on IBF, low-passed at about 30 kHz, because in light the
+* reference's noise reaches IN through the transconductor's tail, VREF and the coarse threshold.
 XMLD IBP IBP VDD VDD sg13_lv_pmos w=40u l=2u ng=8            ; 20 uA from the bias block
-XMST ST IBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1              ; 2 uA
-XMPB VC IBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1              ; 1 uA
+XRBF IBP IBF VSS rppd w=0.5u l=1923u b=0                     ; 1 MOhm
+XCBF VDD IBF VDD VDD sg13_lv_pmos w=160u l=2u ng=40          ; 3.5 pF, short fingers for little channel noise
+XMST ST IBF VDD VDD sg13_lv_pmos w=4u l=2u ng=1              ; 2 uA
+XMPB VC IBF VDD VDD sg13_lv_pmos w=2u l=2u ng=1              ; 1 uA
 
 * SENSE
 * The resistors keep the amplifier's gate capacitance off the receiver's outputs.
@@ -28,11 +32,11 @@ XMCB2 CB CB VSS VSS sg13_lv_nmos w=8u l=4u ng=2
 * The amplifier's output resistance and XCI set the loop's dominant pole. XCI's channel sits on CW, a
 * diode about 0.3 V under SF, because its gate leakage, which the amplifier must supply as an offset,
 * is 5 to 90 nA with the channel at VSS and falls steeply with the oxide voltage. XRZ and CW's diode
-* add a zero near 2 MHz. Their sum sets the level at which the loop gain with the mean photocurrent
-* flattens above that zero, and a larger sum peaked the lit response at setting 3.
-XRZ SG SF VSS rppd w=0.5u l=5.8u b=0                         ; 3 kOhm
+* add a zero near 1.5 MHz, which the coarse gate's pole cancels in light. A larger sum raised the lit
+* low corners, a smaller one the lit peaking.
+XRZ SG SF VSS rppd w=0.5u l=8.7u b=0                         ; 4.5 kOhm
 XCI CW SF CW VSS sg13_lv_nmos w=60u l=28u ng=6               ; 18 pF
-XMPW CW IBP VDD VDD sg13_lv_pmos w=40u l=2u ng=8             ; 20 uA, so that CW's diode is below 2 kOhm
+XMPW CW IBF VDD VDD sg13_lv_pmos w=40u l=2u ng=8             ; 20 uA, so that CW's diode is below 2 kOhm
 XMNW CW CW VSS VSS sg13_lv_nmos w=320u l=4u ng=64            ; half XMCB2's density
 
 * TRANSCONDUCTOR
@@ -41,18 +45,21 @@ XMNW CW CW VSS VSS sg13_lv_nmos w=320u l=4u ng=64            ; half XMCB2's dens
 * 120 uA tail and SG sits up to 0.31 V under VREF, which the 0.33 V keeps above the cascode's limit.
 * Ic, the current of XMTA, is turned around twice, so that the fine diode's degeneration does not eat
 * the pair's headroom.
-XMPR VREF IBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1            ; 1 uA
+XMPR VREF IBF VDD VDD sg13_lv_pmos w=2u l=2u ng=1            ; 1 uA
 XRR VREF RB VSS rppd w=0.5u l=635u b=0                       ; 330 kOhm
 XMNR RB RB VSS VSS sg13_lv_nmos w=8u l=4u ng=2
-XMPN NB IBP VDD VDD sg13_lv_pmos w=10u l=2u ng=2             ; 5 uA
+XCVR VSS VREF VSS VSS sg13_lv_nmos w=160u l=2u ng=40         ; 3.5 pF, about 100 kHz with XRR
+XMPN NB IBF VDD VDD sg13_lv_pmos w=10u l=2u ng=2             ; 5 uA
 XMNB NB NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2
-XMTT TS NB VSS VSS sg13_lv_nmos w=192u l=2u ng=48            ; 120 uA
+XRNB NB NBF VSS rppd w=0.5u l=1923u b=0                      ; 1 MOhm
+XCNB VSS NBF VSS VSS sg13_lv_nmos w=160u l=2u ng=40          ; 2.5 pF at 0.3 V, about 60 kHz
+XMTT TS NBF VSS VSS sg13_lv_nmos w=192u l=2u ng=48            ; 120 uA
 XMTA DA SG TS VSS sg13_lv_nmos w=80u l=4u ng=16
 XMTB VDD VREF TS VSS sg13_lv_nmos w=80u l=4u ng=16
 XMPA DA DA VDD VDD sg13_lv_pmos w=40u l=1u ng=10
 XMPQ NQ DA VDD VDD sg13_lv_pmos w=20u l=1u ng=5              ; Ic/2
-XMNQ NQ NQ VSS VSS sg13_lv_nmos w=8u l=2u ng=2
-XMNF FD NQ VSS VSS sg13_lv_nmos w=16u l=2u ng=4              ; Ic
+XMNQ NQ NQ VSS VSS sg13_lv_nmos w=32u l=2u ng=8               ; wide, so that YC can fall to 0.15 V
+XMNF FD NQ VSS VSS sg13_lv_nmos w=64u l=2u ng=16              ; Ic
 
 * FINE SOURCE
 * Carries the dark current with low noise: 8 kOhm of degeneration on each side, and an RC at the
@@ -66,19 +73,33 @@ XMPF IN FG FO VDD sg13_lv_pmos w=4u l=0.5u ng=1            ; small, so its sourc
 
 * COARSE SOURCE
 * XMPL feeds YC with 9 uA, so the coarse diode carries (Ic - 36 uA)/4 and is off in the dark. Its
-* 25-fold copy carries the mean photocurrent. The coarse gain, 6 from Ic, is kept low because the
-* loop gain in light grows with it: at 25 the lit response peaked by 5 dB at setting 3.
-XMPL YC IBP VDD VDD sg13_lv_pmos w=18u l=2u ng=3            ; 9 uA
-XMNC YC NQ VSS VSS sg13_lv_nmos w=4u l=2u ng=1               ; Ic/4
-XMPCD YC YC VDD VDD sg13_lv_pmos w=8u l=1u ng=4
-XMPC IN YC VDD VDD sg13_lv_pmos w=200u l=1u ng=40            ; 25 times XMPCD
+* 25-fold copy carries the mean up to 0.25 mA. XMPC's own channel noise reaches IN unfiltered, so it
+* runs at about 0.3 V of overdrive at 80 uA, as far as YC's floor allows at 0.25 mA and ss_hot. Its
+* gate is low-passed near 1.3 MHz, which keeps the noise of Ic and of the threshold out of band.
+XMPL YC IBF VDD VDD sg13_lv_pmos w=18u l=2u ng=3            ; 9 uA
+XMNC YC NQ VSS VSS sg13_lv_nmos w=16u l=2u ng=4               ; Ic/4
+XMPCD YC YC VDD VDD sg13_lv_pmos w=1.6u l=2u ng=1
+XRYG YC YG VSS rppd w=0.5u l=38u b=0                         ; 20 kOhm
+XCYG VDD YG VDD VDD sg13_lv_pmos w=120u l=2u ng=30           ; 2.6 pF
+XMPC IN YG VDD VDD sg13_lv_pmos w=40u l=2u ng=8              ; 25 times XMPCD, 6.25 from Ic
+
+* OVERFLOW SOURCE
+* Beyond 0.25 mA XMPC runs out of gate voltage, Ic rises, and the overflow source takes the rest:
+* 12.5 (Ic - 100 uA). Its gate is filtered far below the lit crossing, so that it adds no loop gain
+* there where it has turned on (ss_cold at 0.25 mA). Its short device keeps its capacitance off IN.
+XMPLE YE IBF VDD VDD sg13_lv_pmos w=50u l=2u ng=5            ; 25 uA
+XMNE YE NQ VSS VSS sg13_lv_nmos w=16u l=2u ng=4               ; Ic/4
+XMPED YE YE VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+XRYE YE YEG VSS rppd w=0.5u l=1923u b=0                      ; 1 MOhm
+XCYE VDD YEG VDD VDD sg13_lv_pmos w=120u l=2u ng=30           ; 2.6 pF, about 60 kHz
+XMPE IN YEG VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6            ; 50 times XMPED, 12.5 from Ic
 
 * SINK
 * XMPT feeds ZK with 4 uA and XMNK takes 4 Ic, so the sink diode carries 4 uA - 4 Ic and turns
 * off above 1 uA of Ic. Its sixfold copy lets the servo pull up to 24 uA out of IN where mismatch
 * asks for it.
-XMPT ZK IBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2              ; 4 uA
-XMNK ZK NQ VSS VSS sg13_lv_nmos w=64u l=2u ng=16             ; 4 Ic
+XMPT ZK IBF VDD VDD sg13_lv_pmos w=8u l=2u ng=2              ; 4 uA
+XMNK ZK NQ VSS VSS sg13_lv_nmos w=256u l=2u ng=64             ; 4 Ic
 XMKD ZK ZK VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMK IN ZK VSS VSS sg13_lv_nmos w=12u l=2u ng=6               ; 6 times XMKD
 
