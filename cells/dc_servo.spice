@@ -80,7 +80,7 @@ XMPL YC IBF VDD VDD sg13_lv_pmos w=18u l=2u ng=3            ; 9 uA
 XMNC YC NQ VSS VSS sg13_lv_nmos w=16u l=2u ng=4               ; Ic/4
 XMPCD YC YC VDD VDD sg13_lv_pmos w=1.6u l=2u ng=1
 XRYG YC YG VSS rppd w=0.5u l=38u b=0                         ; 20 kOhm
-XCYG VDD YG VDD VDD sg13_lv_pmos w=120u l=2u ng=30           ; 2.6 pF
+XCYG VDD YG VDD VDD sg13_lv_pmos w=240u l=1u ng=60           ; 2.6 pF, short fingers for little channel noise
 XMPC IN YG VDD VDD sg13_lv_pmos w=40u l=2u ng=8              ; 25 times XMPCD, 6.25 from Ic
 
 * OVERFLOW SOURCE
