@@ -72,11 +72,11 @@ XRFO VDD FO VSS rppd w=1u l=30.8u b=0
 XMPF IN FG FO VDD sg13_lv_pmos w=4u l=0.5u ng=1            ; small, so its source capacitance keeps the degeneration to 700 MHz
 
 * COARSE SOURCE
-* XMPL feeds YC with 9 uA, so the coarse diode carries (Ic - 36 uA)/4 and is off in the dark. Its
+* XMPL feeds YC with 11 uA, so the coarse diode carries (Ic - 44 uA)/4 and is off in the dark. Its
 * 25-fold copy carries the mean up to 0.25 mA. XMPC's own channel noise reaches IN unfiltered, so it
 * runs at about 0.3 V of overdrive at 80 uA, as far as YC's floor allows at 0.25 mA and ss_hot. Its
 * gate is low-passed near 1.3 MHz, which keeps the noise of Ic and of the threshold out of band.
-XMPL YC IBF VDD VDD sg13_lv_pmos w=18u l=2u ng=3            ; 9 uA
+XMPL YC IBF VDD VDD sg13_lv_pmos w=22u l=2u ng=2            ; 11 uA
 XMNC YC NQ VSS VSS sg13_lv_nmos w=16u l=2u ng=4               ; Ic/4
 XMPCD YC YC VDD VDD sg13_lv_pmos w=1.6u l=2u ng=1
 XRYG YC YG VSS rppd w=0.5u l=38u b=0                         ; 20 kOhm
