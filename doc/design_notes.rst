@@ -211,13 +211,19 @@ DC servo
 The servo senses OUTP and OUTN through 200 kOhm, amplifies the difference in a PMOS pair whose NMOS
 mirror is cascoded on its output side, and drives SG. SG carries the loop's dominant pole (XCI, 18 pF,
 with the zero of XRZ in series). A differential NMOS pair compares SG with VREF and turns it into a
-control current Ic out of a 120 uA tail. Ic drives three outputs on IN:
+control current Ic out of a 120 uA tail. Ic drives four outputs on IN:
 
 - a fine PMOS source with 8 kOhm of degeneration on each side and a 2 MHz RC on its gate, which
   carries the dark current with low noise,
-- a coarse PMOS source, 6.25 (Ic - 36 uA), which is off in the dark and carries the mean photocurrent,
-- an NMOS sink, 6 (10 uA - 4 Ic), which is off above Ic = 2.5 uA and lets the servo pull current out
+- a coarse PMOS source, 6.25 (Ic - 44 uA), which is off in the dark and carries the mean photocurrent
+  up to 0.25 mA, with a low-pass of 0.7 to 1.3 MHz on its gate,
+- an overflow PMOS source, 12.5 (Ic - 100 uA), with a 60 kHz low-pass on its gate, which takes the
+  mean beyond what the coarse source's gate range allows (0.5 mA at tt),
+- an NMOS sink, 6 (4 uA - 4 Ic), which is off above Ic = 1 uA and lets the servo pull current out
   of IN where mismatch asks for it.
+
+Every mirror of the bias block's current hangs on a gate node filtered at about 30 kHz (IBF), and the
+transconductor's tail gate (NBF) and VREF are filtered too (Noise in light).
 
 The servo therefore drives both ways. Nothing on IN is switched with the gain code, so SW3 and SW3B are
 no longer used inside the cell. The setting-0 boost of the first cut is gone because the cascoded
@@ -246,10 +252,11 @@ Setting, dark  T, expected  T at 1 Hz    fc expected  fc simulated
 The simulated figures come from the stability bench at tt, on the first cut of the servo, whose dark
 loop the present one keeps. The expression reads 21 to 24% high throughout. With 0.25 mA of mean
 photocurrent the loop gain is about 10 times the dark one (next paragraph). The smallest margin over
-all settings, dark and with the mean, swept from 1 Hz, is 78.8 deg at ff_cold, 81.2 deg at ff_hot,
-81.4 deg at tt, 83.6 deg at ss_hot and 88.1 deg at ss_cold (stability bench at each corner). The
-servo's own noise is 33 nA at tt (noise bench, the sum of the share_xservo_* lines), mostly the fine
-source and its degeneration.
+all settings, dark and with the mean, swept from 1 Hz, is 76.3 deg at ss_cold, 80.1 deg at ff_cold,
+85.4 deg at tt and ss_hot and 86.3 deg at ff_hot, each with the mean at setting 0 or 3 (stability
+bench at each corner, commit 35bec02). The servo's own noise in the dark is 28.4 nA at tt and 30.7 nA
+at ss_hot (noise bench at the same commit, all of the servo's devices summed from the run folder's
+contributions), mostly the fine source and its degeneration.
 
 **Loop gain in light.** Broken at SG, the loop is ::
 
@@ -258,8 +265,9 @@ source and its degeneration.
 with S = dI/dSG = gc (Kf + Kc) the slope from SG to the current into IN, Kf the fine source's gain from
 Ic and Kc the coarse source's, 1/gw the impedance of CW's diode XMNW, ps the sense pole (200 kOhm
 against the sense pair's gates, near 8 MHz) and pk the pole of the output path in use: the fine gate's
-RC at FG (2 MHz) in the dark, the coarse diode's gate YC in light. NQ, the diode that feeds both, is
-above 9 MHz in the dark and higher in light. Below the zero at 1/(2 pi (RZ + 1/gw) C), T falls as 1/f
+RC at FG (2 MHz) in the dark, the coarse gate's RC at YG in light (0.7 MHz at 0.1 mA, 1.3 MHz at
+0.25 mA, the diode's 1/gm being part of its resistance). NQ, the diode that feeds both, is above
+9 MHz in the dark and higher in light. Below the zero at 1/(2 pi (RZ + 1/gw) C), T falls as 1/f
 and crosses near fc = gm1 S Zt / (2 pi C). Above it T levels off at gm1 (RZ + 1/gw) S Zt until pk and
 ps take it down, and there the phase passes -150 deg. The lit response peaks when that level is
 still high near those poles, since ``|1 + T|`` then falls below 0.84 (1.5 dB).
@@ -544,21 +552,147 @@ of CPU time.
 
 With 0.25 mA of mean photocurrent the old coarse source raised K about 25 times, and the ac_lit bench
 at tt gave corners of 166, 398, 1018 and 1959 kHz and a peak of 5.3 dB at 4.5 MHz at setting 3. With
-the coarse gain cut to 6.25 and the zero's resistance to 4.7 kOhm (Loop gain in light), ac_lit gives:
+the coarse gain cut to 6.25 and the zero's resistance to 4.7 kOhm (Loop gain in light), ac_lit at
+commit 6027279 gave lit corners up to 377 kHz at tt and 453 kHz at ff_cold. With the filtered coarse
+gate and XRZ at 4.5 kOhm (Noise in light), ac_lit and ac give:
 
 =======  ===========  ===============  ============
 Corner   Peak         Lit corners      Dark corners
 =======  ===========  ===============  ============
-tt       0.66 dB      79 to 377 kHz    29 to 127 kHz
-ss_cold  0.89 dB      62 to 310 kHz    102 to 165 kHz
-ss_hot   0.59 dB      70 to 312 kHz    32 to 112 kHz
-ff_cold  0.73 dB      90 to 453 kHz    32 to 158 kHz
-ff_hot   0.73 dB      85 to 410 kHz    11 to 113 kHz
+tt       0.90 dB      62 to 341 kHz    26 to 134 kHz
+ss_cold  0.91 dB      52 to 256 kHz    84 to 185 kHz
+ss_hot   0.67 dB      51 to 244 kHz    23 to 116 kHz
+ff_cold  1.17 dB      73 to 430 kHz    31 to 174 kHz
+ff_hot   1.02 dB      66 to 373 kHz    11 to 113 kHz
 =======  ===========  ===============  ============
 
 The peak is the largest over the four settings with the mean, and the corners span settings 0 to 3
-(``signoff sim`` of ac_lit and ac at each corner). Only setting 3 is above 285 kHz with the mean.
-The dark peaks are 0.93 dB or less (ac, ss_cold, setting 0).
+(``signoff sim`` of ac_lit and ac at each corner, commit 35bec02). Only setting 3 is above 285 kHz
+with the mean, at tt, ff_cold and ff_hot. The dark peaks are 0.90 dB or less (ac, ss_cold, setting 0).
+
+**Noise in light.** With a mean photocurrent the transconductor runs near balance and the coarse
+source carries the mean, so whatever moves Ic reaches IN multiplied by the coarse gain. The third
+review (G1) found the receiver's own noise at setting 3 rising from 208 nA in the dark to 365 nA with
+40 uA at tt, and to 471 nA at ss_hot and 507 nA at ff_hot with 100 uA. A scratch noise run at ss_hot
+with 100 uA on the servo of commit 408bbfe put the largest shares on the tail's bias XMPN and XMNB
+(184 and 158 nA), the bias block's reference (130 and 121 nA from its XMP3 and XMB0, through XMLD),
+the coarse device XMPC (128 nA), the coarse threshold XMPL (106 nA) and VREF's source XMPR (100 nA).
+
+Each source k adds to the input-referred power over the band B (1 to 700 MHz) ::
+
+  i_in^2 = sum_k  w_k^2  integral_B  S_k |H_k(f)|^2 df
+
+with these weights and filters:
+
+- XMPC's channel noise, S = 4kT gamma gm_C, w = 1, no filter,
+- the fine source, S = 4kT / 8 kOhm (degenerated, and saturated in light), w = 1,
+- a noise current at YC (XMPL, XMNC, XMPCD), w = 25, H the coarse gate's low-pass at
+  fY = 1 / (2 pi (R_YG + 1/gm_PCD) C_YG),
+- a noise current in the Ic mirrors (XMPA, XMPQ, XMNQ), w = 6.25 to 12.5 by the mirror ratio, H = H_Y,
+- the tail's current, w = 6.25 gmA / (gmA + gmB), H = H_Y H_NB,
+- VREF's voltage, w = 6.25 gc, H = H_Y H_VREF; the bias gate IBF's voltage through XMPL, w = 25 gm_PL,
+  H = H_Y H_IBF,
+- a filter resistor R on a gate, S = 4kTR, w = gm of the device on that gate, H the filter's own.
+
+A white source behind a first-order low-pass at fp integrates to fp (atan(700 MHz/fp) - atan(1 MHz/fp))
+in place of 699 MHz. The reference filters sit at 30 to 130 kHz, so their sources drop out. At 100 uA
+the coarse gate's pole is at 0.67 MHz (20 kOhm plus the diode's 54 kOhm against 3.2 pF), which leaves
+0.40 MHz of effective band.
+
+The budget at ss_hot with 100 uA: the receiver without the servo gives 217 nA, so the servo may add
+123 nA. XMPC takes most of it, and its gm is as low as YC's floor allows at 0.25 mA and ss_hot. The
+table compares the expression (gamma = 1) with the shares of a scratch noise run at ss_hot with
+100 uA on the cell of commit 35bec02, with gm from the same operating point.
+
+============================  =========================  ===========  ===========
+Source                        gm at the operating point  Expression   Simulated
+============================  =========================  ===========  ===========
+XMPC, coarse device           434 uS at 77 uA            78 nA        100 nA
+Fine source (XRFO and XMPF)   8 kOhm                     42 nA        34 nA
+XMPL, threshold, at YC        111 uS                     23 nA        22 nA
+XMNC, Ic/4, at YC             181 uS                     30 nA        21 nA
+XMPQ, Ic/2, through NQ        244 uS                     17 nA        16 nA
+XMTT, tail                    1.72 mS                    11 nA        6 nA
+Servo, all devices                                       98 nA        115 nA
+============================  =========================  ===========  ===========
+
+The expression reads XMPC 1.3 times low, which a gamma of 1.7 would close (PSP at 0.7 V of
+drain-source voltage), and the tail 1.7 times high. The sum is within 1.2 times.
+
+The changes, in the order tried (scratch noise runs at ss_hot with 100 uA, not committed except the
+last):
+
+1. IBF, NBF and VREF filtered with 200 kOhm and 20 um long MOS capacitors: 361 nA. The long
+   capacitors made their own noise (42 nA from XCBF, PSP's induced gate noise, which grows with the
+   channel's length), and NBF's pole, about 260 kHz by estimate, left XRNB's noise at 105 nA, since
+   the tail's gate reaches IN with about 6 mS.
+2. The coarse gate low-passed as well: 292 nA, now led by XMPC (145 nA), the capacitors' own noise
+   and XRNB.
+3. 1 MOhm filters with 4 um fingers and a 40 um by 2 um coarse device at a 25-fold ratio: 245 nA, but
+   YC reached its floor at 0.25 mA and ss_hot (SG at 0.72 V, 1 mV of sense-pair margin), and the
+   servo could no longer carry 0.5 mA at tt (153 mV of offset).
+4. A 20 or 30 um coarse device with an unfiltered overflow source for the rest: 237 nA with 20 um.
+   Where the overflow source carried part of 0.25 mA (tt) the lit corners at setting 3 doubled, to
+   640 kHz at tt and 818 kHz at ff_cold (ac_lit, 30 um), because both gains then add.
+5. The committed cell: the 40 um coarse device again, the NMOS mirrors from NQ four times wider so
+   that YC can fall to about 0.15 V, the overflow source at a higher threshold and with a 60 kHz gate
+   filter, and the coarse threshold at 11 uA, because at 9 uA the filtered coarse source sat at its
+   threshold in the dark at ss_cold and the dark response there peaked by 1.19 dB near 530 kHz at
+   setting 2 (ac).
+
+The noise_lit bench gives, at commit 35bec02, against the dark row of the noise bench:
+
+==========  ===========  ===========  ===========  ===========  ===========
+Mean        tt           ss_cold      ss_hot       ff_cold      ff_hot
+==========  ===========  ===========  ===========  ===========  ===========
+0 uA        201.1 nA     182.2 nA     218.9 nA     182.3 nA     218.2 nA
+25 uA       211.3 nA     196.5 nA     230.7 nA     193.1 nA     220.1 nA
+50 uA       218.8 nA     201.7 nA     237.2 nA     200.8 nA     232.7 nA
+100 uA      227.7 nA     208.9 nA     245.9 nA     210.1 nA     244.4 nA
+150 uA      234.2 nA     214.5 nA     252.1 nA     216.6 nA     252.1 nA
+200 uA      239.5 nA     229.4 nA     257.1 nA     221.4 nA     258.1 nA
+250 uA      245.1 nA     240.1 nA     264.0 nA     226.4 nA     263.1 nA
+==========  ===========  ===========  ===========  ===========  ===========
+
+The photocurrent's own shot noise over the same band is 150 nA at 100 uA and is not counted. The
+dark row fell by 6 to 9 nA at every corner, since the bias block's reference no longer reaches IN.
+Above about 150 uA the hot corners pass 250 nA again, as XMPC's gm grows with its current.
+
+**The lit loop after the noise rework.** The coarse gate's pole, about 1.3 MHz at 0.25 mA, lies three
+to six times above the lit crossing at setting 3 (220 to 460 kHz, stability, commit 35bec02). XRZ was
+raised from 3 to 4.5 kOhm, which puts the loop's zero near 1.6 MHz, close to that pole. The overflow
+source carries 1.3 uA or less at 0.25 mA at tt, ff_cold and ff_hot, and where it is on (53 uA at
+ss_cold) its 60 kHz gate filter keeps it out of the crossing (scratch op). Against the
+CI run of 6027279 the lit peak at setting 3 rose from 0.73 to 1.17 dB at ff_cold, and the lit low
+corner at setting 3 fell from 453 to 430 kHz there and from 377 to 341 kHz at tt. At ss_cold and
+ss_hot it is now below 285 kHz (256 and 244 kHz).
+
+The lit output offset rose at ss_hot (scratch op with 0.25 mA at setting 3 on this branch's extracted
+stage, the servo of 35bec02 against that of 408bbfe): 2.8 to 4.4 mV, with SG at 0.71 V and the sense
+pair 11 mV from triode, since Ic is higher by the raised threshold. The other corners moved by 0.6 mV
+or less, ff_hot from 6.8 to 7.4 mV. With 0.5 mA at tt the servo still regulates (3.0 mV, the overflow
+source carrying 152 uA). In two of 20 mismatch samples at ss_cold the coarse source carries 2.2 and
+6.1 uA in the dark (servo_op), which puts its filtered gate into the dark loop of those samples. The
+ac bench runs no mismatch, so the dark peaking of such a sample has not been simulated.
+
+**Attempts on the lit low corner at setting 3, on this cell.** Attempts 1 to 6 are above.
+
+7. The overflow source without a gate filter (step 4 of the noise changes): 640 kHz at tt and
+   818 kHz at ff_cold, since its gain adds to the coarse one wherever it is on.
+8. XRZ at 6 kOhm, to place the zero exactly on the coarse gate's pole at 0.25 mA: the peak at
+   setting 3 fell from 1.37 to 1.14 dB at ff_cold, but the lit corner rose from 435 to 483 kHz there
+   and setting 2 reached 275 kHz (ac_lit, with the coarse threshold at 9 uA). 4.5 kOhm gives
+   1.18 dB and 457 kHz at that threshold, and 430 kHz at 11 uA.
+9. XCI at 27 pF (90 um by 28 um). The lit corner at setting 3 fell to 290 kHz at tt and 368 kHz at
+   ff_cold (ac_lit), 1.17 times, not 1.5, because XCI is only partly inverted and the receiver's own
+   response already steps down near 100 kHz. The lit offset at ff_hot rose from 7.4 to 9.8 mV
+   (scratch op), since the leakage scales with XCI. Not committed.
+
+All three miss for the cause of attempts 1 to 6: the mean must fit into about 0.2 V of SG, which sets
+the lit slope, and at ss_cold, where the bias block gives 0.64 of its typical current, the coarse gain
+cannot fall below about 6 and still carry 0.25 mA within the tail. Only a larger XCI or a smaller
+sense-pair transconductance lowers the crossing further, and both raise the offset from XCI's
+leakage, which the gain-step offset row already misses. lf_lit_g3 stays on the pending list.
 
 Gain stage and output buffer
 ----------------------------
