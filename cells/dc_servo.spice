@@ -5,7 +5,7 @@
 * reference's noise reaches IN through the transconductor's tail, VREF and the coarse threshold.
 XMLD IBP IBP VDD VDD sg13_lv_pmos w=40u l=2u ng=8            ; 20 uA from the bias block
 XRBF IBP IBF VSS rppd w=0.5u l=1923u b=0                     ; 1 MOhm
-XCBF VDD IBF VDD VDD sg13_lv_pmos w=160u l=2u ng=40          ; 3.5 pF, short fingers for little channel noise
+XCBF VDD IBF VDD VDD sg13_lv_pmos w=160u l=2u ng=40          ; 5.3 pF with the mirror gates, short fingers for little channel noise
 XMST ST IBF VDD VDD sg13_lv_pmos w=4u l=2u ng=1              ; 2 uA
 XMPB VC IBF VDD VDD sg13_lv_pmos w=2u l=2u ng=1              ; 1 uA
 
@@ -48,11 +48,11 @@ XMNW CW CW VSS VSS sg13_lv_nmos w=320u l=4u ng=64            ; half XMCB2's dens
 XMPR VREF IBF VDD VDD sg13_lv_pmos w=2u l=2u ng=1            ; 1 uA
 XRR VREF RB VSS rppd w=0.5u l=635u b=0                       ; 330 kOhm
 XMNR RB RB VSS VSS sg13_lv_nmos w=8u l=4u ng=2
-XCVR VSS VREF VSS VSS sg13_lv_nmos w=160u l=2u ng=40         ; 3.5 pF, about 100 kHz with XRR
+XCVR VSS VREF VSS VSS sg13_lv_nmos w=160u l=2u ng=40         ; 5.4 pF with XMTB's gate, about 80 kHz with XRR
 XMPN NB IBF VDD VDD sg13_lv_pmos w=10u l=2u ng=2             ; 5 uA
 XMNB NB NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XRNB NB NBF VSS rppd w=0.5u l=1923u b=0                      ; 1 MOhm
-XCNB VSS NBF VSS VSS sg13_lv_nmos w=160u l=2u ng=40          ; 2.5 pF at 0.3 V, about 60 kHz
+XCNB VSS NBF VSS VSS sg13_lv_nmos w=160u l=2u ng=40          ; 4.5 pF with XMTT's gate, about 35 kHz
 XMTT TS NBF VSS VSS sg13_lv_nmos w=192u l=2u ng=48            ; 120 uA
 XMTA DA SG TS VSS sg13_lv_nmos w=80u l=4u ng=16
 XMTB VDD VREF TS VSS sg13_lv_nmos w=80u l=4u ng=16

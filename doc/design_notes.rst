@@ -595,7 +595,7 @@ with these weights and filters:
 - a filter resistor R on a gate, S = 4kTR, w = gm of the device on that gate, H the filter's own.
 
 A white source behind a first-order low-pass at fp integrates to fp (atan(700 MHz/fp) - atan(1 MHz/fp))
-in place of 699 MHz. The reference filters sit at 30 to 130 kHz, so their sources drop out. At 100 uA
+in place of 699 MHz. The reference filters sit at 30 to 80 kHz (tt), so their sources drop out. At 100 uA
 the coarse gate's pole is at 0.67 MHz (20 kOhm plus the diode's 54 kOhm against 3.2 pF), which leaves
 0.40 MHz of effective band.
 
