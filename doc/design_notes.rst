@@ -281,12 +281,13 @@ between the cascode's lower limit in the dark and the sense pair's saturation in
 leakage, which becomes an output offset of I/gm1, rises with SG. The mean has to fit into about
 0.2 V of SG, so the slope in light must be near 1 mS or more, 6 to 12 times the dark one. We therefore
 cut the coarse gain to 6.25 with a 120 uA tail (Ic reaches 60 to 80 uA with the mean), and cut
-RZ + 1/gw from 25 to about 4.7 kOhm (XRZ 3 kOhm, and CW's diode at 20 uA instead of 5 uA). The scratch
-op at tt, setting 3, dark and at 0.25 and 0.26 mA, gives:
+RZ + 1/gw from 25 to about 4.7 kOhm (XRZ 3 kOhm, and CW's diode at 20 uA instead of 5 uA; XRZ is
+4.5 kOhm since the noise rework, Noise in light). The scratch op at tt, setting 3, dark and at 0.25
+and 0.26 mA, gives:
 
-============================  ===============  ===============
-Quantity at tt, setting 3     Old servo        Present servo
-============================  ===============  ===============
+============================  ===============  ================
+Quantity at tt, setting 3     Old servo        Servo of 6027279
+============================  ===============  ================
 Slope S in the dark           166 uS           186 uS
 Slope S with 0.25 mA          4.31 mS          2.29 mS
 gc with 0.25 mA               203 uS           389 uS
@@ -295,12 +296,14 @@ Ratio of slopes               26               12.3
 T ratio at 10 kHz (bench)     21.2             10.0
 abs(T) at 1 MHz with 0.25 mA  1.86             0.34
 Smallest abs(1 + T), lit      0.54 at 4.4 MHz  0.93 at 6.3 MHz
-============================  ===============  ===============
+============================  ===============  ================
 
 The ratio of ``|T|`` lit to dark at 10 kHz comes from the stability bench at tt, setting 3. The slopes
 predict it within 23% (Zt and XCI differ between dark and light by the same factor 0.8 in both
 servos). The remaining ratio of 10 keeps the lit low corner at setting 3 above 285 kHz: a tenfold
-dark crossing of 29 to 66 kHz. Candidates that we rejected by analysis:
+dark crossing of 29 to 66 kHz. The servo of commit 35bec02 has the same slopes within 3%: 182 uS in
+the dark and 2.33 mS with 0.25 mA (gc 373 uS, Kf + Kc = 6.25), a ratio of 12.8 (scratch op at tt,
+setting 3). Candidates that we rejected by analysis:
 
 - A resistor-degenerated pair with a larger tail, for a linear Ic. It needs about 0.3 V of drop
   under a gate at 0.4 to 0.6 V, which the pair and its tail do not have.
