@@ -84,9 +84,10 @@ XCYG VDD YG VDD VDD sg13_lv_pmos w=240u l=1u ng=60           ; 2.6 pF, short fin
 XMPC IN YG VDD VDD sg13_lv_pmos w=40u l=2u ng=8              ; 25 times XMPCD, 6.25 from Ic
 
 * OVERFLOW SOURCE
-* Beyond 0.25 mA XMPC runs out of gate voltage, Ic rises, and the overflow source takes the rest:
-* 12.5 (Ic - 100 uA). Its gate is filtered far below the lit crossing, so that it adds no loop gain
-* there where it has turned on (ss_cold at 0.25 mA). Its short device keeps its capacitance off IN.
+* From about 0.25 mA on, XMPC runs out of gate voltage, Ic rises, and the overflow source takes the
+* rest: 12.5 (Ic - 100 uA). Its gate is filtered far below the lit crossing, so that where it is
+* already on at 0.25 mA (ss_cold) it adds no loop gain there. Its short device keeps its capacitance
+* off IN.
 XMPLE YE IBF VDD VDD sg13_lv_pmos w=50u l=2u ng=5            ; 25 uA
 XMNE YE NQ VSS VSS sg13_lv_nmos w=16u l=2u ng=4               ; Ic/4
 XMPED YE YE VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
