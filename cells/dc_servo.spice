@@ -58,7 +58,7 @@ XMTA DA SG TS VSS sg13_lv_nmos w=80u l=4u ng=16
 XMTB VDD VREF TS VSS sg13_lv_nmos w=80u l=4u ng=16
 XMPA DA DA VDD VDD sg13_lv_pmos w=40u l=1u ng=10
 XMPQ NQ DA VDD VDD sg13_lv_pmos w=20u l=1u ng=5              ; Ic/2
-XMNQ NQ NQ VSS VSS sg13_lv_nmos w=32u l=2u ng=8               ; wide, so that YC can fall to 0.15 V
+XMNQ NQ NQ VSS VSS sg13_lv_nmos w=32u l=2u ng=8               ; wide, so that YC can fall to about 0.2 V
 XMNF FD NQ VSS VSS sg13_lv_nmos w=64u l=2u ng=16              ; Ic
 
 * FINE SOURCE

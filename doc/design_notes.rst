@@ -638,12 +638,13 @@ last):
    Where the overflow source carried part of 0.25 mA (tt) the lit corners at setting 3 doubled, to
    640 kHz at tt and 818 kHz at ff_cold (ac_lit, 30 um), because both gains then add.
 5. The committed cell: the 40 um coarse device again, the NMOS mirrors from NQ four times wider so
-   that YC can fall to about 0.15 V, the overflow source at a higher threshold and with a 60 kHz gate
+   that YC can fall to about 0.2 V, the overflow source at a higher threshold and with a 60 kHz gate
    filter, and the coarse threshold at 11 uA, because at 9 uA the filtered coarse source sat at its
    threshold in the dark at ss_cold and the dark response there peaked by 1.19 dB near 530 kHz at
    setting 2 (ac).
 
-The noise_lit bench gives, at commit 35bec02, against the dark row of the noise bench:
+The noise_lit bench gives (``signoff sim`` at each corner, commit 35bec02, the 0 uA line being the dark
+noise row):
 
 ==========  ===========  ===========  ===========  ===========  ===========
 Mean        tt           ss_cold      ss_hot       ff_cold      ff_hot
@@ -661,8 +662,8 @@ The photocurrent's own shot noise over the same band is 150 nA at 100 uA and is 
 dark row fell by 6 to 9 nA at every corner, since the bias block's reference no longer reaches IN.
 Above about 150 uA the hot corners pass 250 nA again, as XMPC's gm grows with its current.
 
-**The lit loop after the noise rework.** The coarse gate's pole, about 1.3 MHz at 0.25 mA, lies three
-to six times above the lit crossing at setting 3 (220 to 460 kHz, stability, commit 35bec02). XRZ was
+**The lit loop after the noise rework.** The coarse gate's pole, about 1.3 MHz at 0.25 mA by estimate,
+lies three to six times above the lit crossing at setting 3 (220 to 460 kHz, stability, commit 35bec02). XRZ was
 raised from 3 to 4.5 kOhm, which puts the loop's zero near 1.6 MHz, close to that pole. The overflow
 source carries 1.3 uA or less at 0.25 mA at tt, ff_cold and ff_hot, and where it is on (53 uA at
 ss_cold) its 60 kHz gate filter keeps it out of the crossing (scratch op). Against the
