@@ -14,8 +14,9 @@ let out_cm_v = (v(outp) + v(outn))/2
 let out_offset_mv = (v(outp) - v(outn))*1e3
 let servo_fine_ua = @n.xrx.xservo.xmpf.nsg13_lv_pmos[ids]*1e6
 let servo_coarse_ua = @n.xrx.xservo.xmpc.nsg13_lv_pmos[ids]*1e6
+let servo_overflow_ua = @n.xrx.xservo.xmpe.nsg13_lv_pmos[ids]*1e6
 let servo_sink_ua = @n.xrx.xservo.xmk.nsg13_lv_nmos[ids]*1e6
-let servo_ua = servo_fine_ua + servo_coarse_ua - servo_sink_ua
+let servo_ua = servo_fine_ua + servo_coarse_ua + servo_overflow_ua - servo_sink_ua
 * The sink's full scale is six times XMPT, so the reserve is what the servo can still take out of IN.
 let servo_reserve_ua = servo_ua + 6*@n.xrx.xservo.xmpt.nsg13_lv_pmos[ids]*1e6
 let servo_control_ua = @n.xrx.xservo.xmta.nsg13_lv_nmos[ids]*1e6
@@ -28,6 +29,7 @@ echo "out_offset_mv = $&out_offset_mv"
 echo "servo_ua = $&servo_ua"
 echo "servo_fine_ua = $&servo_fine_ua"
 echo "servo_coarse_ua = $&servo_coarse_ua"
+echo "servo_overflow_ua = $&servo_overflow_ua"
 echo "servo_sink_ua = $&servo_sink_ua"
 echo "servo_reserve_ua = $&servo_reserve_ua"
 echo "servo_control_ua = $&servo_control_ua"

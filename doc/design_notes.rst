@@ -334,11 +334,11 @@ The attempts, each on ac_lit unless named otherwise:
 Attempts 1 to 6 share one cause of the remaining miss, the slope that the SG range imposes. The lit
 low corner at setting 3 stays on the pending list.
 
-**Standing current.** Over 20 mismatch samples at ss_cold the servo's net current spans -12.5 to
-37.9 uA (sigma 9.5 uA, servo_op bench), against 7.5 uA nominal. The first cut could only source, and
+**Standing current.** Over 20 mismatch samples at ss_cold the servo's net current spans 5.5 to
+26.5 uA (servo_op bench on the servo reworked for light). The first cut could only source, and
 it cut off in three such samples (review of the first cut, F4). Now the sink takes over below zero.
-Its full scale is six times XMPT, 39 uA at ss_cold, so the current that the servo can still take out of
-IN (servo_reserve_ua) is 47 uA nominal, which is 4.9 sigma, and 25 uA in the worst sample. The
+Its full scale is six times XMPT, so the current that the servo can still take out of IN
+(servo_reserve_ua) is 20.7 to 41.8 uA over the same samples. The
 servo_reserve row asks for 10 uA in every sample.
 
 **Headroom at ff_hot.** VREF is one mirror Vgs plus 0.33 V. SG sits 0.05 to 0.31 V under it in the

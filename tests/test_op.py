@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases" / "op"
 # Figures of the op deck as it probed tia_input by its schematic names
 OP_FIGURES = {
     "in_v", "s2d_cm_v", "s2d_offset_mv", "out_cm_v", "out_offset_mv", "servo_ua", "servo_fine_ua",
-    "servo_coarse_ua", "servo_sink_ua", "servo_reserve_ua", "servo_control_ua", "servo_filter_v", "mn1a_ua",
+    "servo_coarse_ua", "servo_overflow_ua", "servo_sink_ua", "servo_reserve_ua", "servo_control_ua", "servo_filter_v", "mn1a_ua",
     "mn1b_ua", "margin_mn1a_mv", "margin_mn1b_mv", "margin_mf_mv", "margin_mp2a_mv", "margin_mp2b_mv",
     "margin_tail_mv", "margin_mla_mv", "margin_mlb_mv", "margin_shift_mv", "margin_shift_source_mv",
     "margin_servo_pair_mv", "margin_servo_tail_mv", "margin_servo_mirror_mv", "margin_servo_cascode_mv",
