@@ -22,11 +22,14 @@ XMP2A D2A IN T VDD sg13_lv_pmos w=160u l=0.2u ng=32
 XMP2B D2B VREF T VDD sg13_lv_pmos w=160u l=0.2u ng=32
 
 * PAIR REFERENCE
+* VREF's filter returns to VSS. The booster holds IN on VREF, and IN feeds the photodiode and XRIN,
+* which both return to VSS, so any supply ripple left on VREF becomes input current. The divider passes
+* 0.4 of VDD, and above the antiphase gate filter's corner nothing else tracks it.
 XMPR X X VDD VDD sg13_lv_pmos w=3.8u l=0.4u ng=2       ; near the pair's density at 10 uA, long for a steady copy
 XRX X VREFR VSS rppd w=0.5u l=67.9u b=0                ; 35 kOhm
 XRREF VREFR VSS VSS rppd w=0.5u l=53.3u b=0            ; 28 kOhm, IN near 0.44 of VDD less the pair's Vsg
 XRRF VREFR VREF VSS rppd w=0.5u l=385u b=0             ; 200 kOhm
-XCRF VDD VREF VDD VDD sg13_lv_pmos w=200u l=1u ng=16    ; 3 pF, wide fingers for a low series resistance
+XCRF VSS VREF VSS VSS sg13_lv_nmos w=200u l=10u ng=16   ; 20 pF, 40 kHz with XRRF, long L so it stays inverted near 0.3 V
 
 * MIRROR LOAD
 XMLB D2B D2B VSS VSS sg13_lv_nmos w=48u l=0.6u ng=8
