@@ -27,7 +27,7 @@ DEVICES = [
     # pair reference
     ("MPR",    "pmos", 3.8,   0.4,   2,   1,     "X X VDD VDD"),
     ("RX",     "rppd", 0.5,   67.9,  1,   2,     "X VREFR VSS"),
-    ("RREF",   "rppd", 0.5,   53.3,  1,   2,     "VREFR VSS VSS"),
+    ("RREF",   "rppd", 0.5,   53.7,  1,   2,     "VREFR VSS VSS"),
     ("RRF",    "rppd", 0.5,   385.0, 1,   11,    "VREFR VREF VSS"),
     ("CRF",    "nmos", 200.0, 10.0,  16,  16,    "VSS VREF VSS VSS"),
     # mirror load and the setting-0 booster gain
