@@ -675,6 +675,180 @@ analog bench's 1 ns ramp, which no repair inside the decoder can shorten, so bot
 violation. The pins are now driven by a buf_4 in the SDC. The 1 ns ramp stays in the ``decoder`` bench,
 which checks the edges and glitches that follow it on transistors.
 
+Supply rejection
+----------------
+
+The ``psrr`` bench builds the receiver's fixture with a 1 V small-signal source in series with Vdd,
+holds setting 3 in the dark and sweeps 100 kHz to 700 MHz at 40 points a decade. It prints the smallest
+ratio of supply amplitude to differential output amplitude over each window of the rows ``psrr_g3`` and
+``psrr_g3_band``. The minima are taken over masks of the frequency vector, because a ``.meas`` window
+that misses the sweep reads 0 rather than failing.
+
+The receiver as it stood gave -8.9 dB on ``psrr_g3`` and -18.4 dB on ``psrr_g3_band`` at tt, so the
+outputs moved 2.8 times as much as the supply. Probing each node's gain from VDD (extracted stage, tt,
+scratch copies of the bench before and after the changes below) gave the chain of the third review (G5).
+VREF's filter capacitor XCRF returned to VDD, so VREF followed VDD above 265 kHz, the booster held IN
+on VREF, GA and F followed IN, and MN1B's gate GB, filtered to VSS, stayed put. MN1B's gate-source
+voltage then carried the ripple, and so did the current in XRIN and the photodiode. After the changes
+IN, GA and F are 29 to 35 dB under the supply at 1 MHz, and they rise again above 10 MHz.
+
+=========================  ==========  ==========  ==========  ==========  ==========  ==========
+Node, gain from VDD (dB)   1 MHz       100 MHz     690 MHz     1 MHz       100 MHz     690 MHz
+                           before      before      before      after       after       after
+=========================  ==========  ==========  ==========  ==========  ==========  ==========
+VREF                       -0.7        -0.3        -0.3        -36.4       -47.9       -46.7
+IN                         -1.6        -1.3        -0.8        -33.1       -33.1       -13.0
+GA                         +1.7        +2.5        +11.5       -28.9       -21.1       +0.3
+F                          -4.1        -3.4        +5.0        -34.7       -28.9       -7.1
+GB                         -18.6       -35.4       -30.1       -37.9       -44.5       -50.4
+MN1B gate to source        -4.4        -3.7        +4.9        -40.8       -29.4       -7.1
+S2DP                       -3.8        -4.2        +3.8        -0.5        -0.3        +4.1
+S2DN                       +6.3        +6.8        +11.2       -0.9        -1.1        -5.8
+OUTP - OUTN                +7.9        +8.9        +18.5       -21.0       -10.0       +8.3
+=========================  ==========  ==========  ==========  ==========  ==========  ==========
+
+**VREF returns to VSS.** IN feeds the photodiode and XRIN, which both return to VSS, so IN and the node
+that the booster copies onto it must be quiet against VSS. The reference chain makes VREF a fraction of
+VDD on purpose (0.44 of VDD less the pair's Vsg, for the tail's headroom over the supply range), so VREF
+follows VDD by k = 0.4 at low frequency, and the filter sets how far that reaches the input:
+
+  VREF / VDD = k / (1 + j w RRF CRF)
+
+Below the corner of MN1B's gate filter (XRGB and XCGB, near 200 kHz) MN1B's replica current follows the
+same chain, and the two currents partly cancel, as the dark operating point intends. Above it only IN
+moves, with a weight near Zt / RIN, about 1, on the output. With RRF CRF = 4 us, VREF is 25 dB under
+the supply at 300 kHz and 36 dB under it at 1 MHz. RRF stays at 200 kOhm and XCRF is 20 pF. The probe
+reads VREF at -36.4 dB at 1 MHz. Shorter filters lose the 0.1 to 1 MHz span and longer ones gain nothing
+there, because other paths set it (see the attempts below).
+
+**A PMOS in its own well on VSS is depleted, not accumulated.** With its gate near 0.33 V over an n-well
+on VSS, a PMOS sits between its threshold and its flat-band voltage. Small AC runs (1 MHz, scratch
+deck, 200 um by 1 um unless named) gave:
+
+===========================================  ==========  ==========  ==========
+Device, gate at 0.33 V                       tt          ss_cold     ff_hot
+===========================================  ==========  ==========  ==========
+PMOS, channel and well on VDD (as built)     2.44 pF     2.39 pF     2.50 pF
+PMOS, own well on VSS                        0.68 pF     0.65 pF     0.72 pF
+NMOS, L = 1 um, channel on VSS               1.87 pF     1.41 pF     2.09 pF
+NMOS, 40 um by 10 um, channel on VSS         4.02 pF     3.63 pF     4.30 pF
+===========================================  ==========  ==========  ==========
+
+The long NMOS gives 9 to 11 fF/um2 at every corner, since its threshold at L = 10 um is near 0.2 V.
+XCRF is therefore an NMOS of 200 um by 10 um, laid out as sixteen single fingers in four rows between
+substrate ties. The cell grew from 491.0 to 556.4 um in height.
+
+**XCRF's gate leakage lowered IN at ff_hot.** The NMOS draws 11.5 nA out of VREF at ff_hot, 2.3 mV
+across XRRF, while the old PMOS pushed 19 nA in (3.8 mV up). IN fell by 6 mV and the servo's standing
+current with it, to 1.72 uA against the 2 uA of ``servo_standing`` (op, ff_hot). For a given RC the
+drop does not depend on how R and C are split, since the leakage scales with the capacitor's area. XRREF
+was lengthened to raise VREF at every corner, which also raises the servo's current at ss_cold, where
+its low-frequency bump grows with it:
+
+=================  ==========================  ==============================
+XRREF length       servo_standing, ff_hot      peaking_g2, ss_cold
+=================  ==========================  ==============================
+53.3 um            1.72 uA                     0.63 dB
+53.7 um            2.49 uA                     1.04 dB
+54.0 um            3.06 uA                     1.29 dB
+55.0 um            4.92 uA                     1.64 dB (missed)
+=================  ==========================  ==============================
+
+XRREF is 53.7 um. The peak at setting 2 comes with the servo's loop (the low corner at setting 2 moves
+from 137 to 165 kHz at ss_cold along with it), so that margin belongs to the servo, not to VREF.
+
+Attempts (``psrr`` minima over four spans, schematic stage with wire loads, tt, scratch copies of the
+bench):
+
+=====================================  ==========  ==========  ==========  ==========
+XCRF and XRRF                          0.1-1 MHz   1-10 MHz    10-100 MHz  0.1-0.7 GHz
+=====================================  ==========  ==========  ==========  ==========
+PMOS to VDD, 3 pF, 200 kOhm (before)   -8.0        -8.2        -8.9        -18.6
+NMOS to VSS, 4 pF, 200 kOhm            7.0         17.1        11.3        -7.0
+NMOS to VSS, 10 pF, 200 kOhm           15.3        22.1        10.7        -7.5
+NMOS to VSS, 10 pF, 500 kOhm           21.0        22.4        10.7        -7.5
+NMOS to VSS, 20 pF, 200 kOhm (built)   20.2        21.5        10.4        -7.7
+=====================================  ==========  ==========  ==========  ==========
+
+Every filter of 4 us or more lands within 1 dB of the same figures (10 us gave 20.2 and 21.8 dB),
+because the rest is set by other paths.
+
+**The paths that remain run through blocks outside the reference.** To find them, scratch copies held
+one group of devices on a second, quiet supply of the same DC voltage, one group at a time, with the
+built filter (schematic stage, tt; the quiet supply exists only in these copies):
+
+==============================================  =========  =========  ==========  ===========
+Held quiet                                      0.1-1 MHz  1-10 MHz   10-100 MHz  0.1-0.7 GHz
+==============================================  =========  =========  ==========  ===========
+nothing (built)                                 20.2       21.5       10.4        -7.7
+the well of the servo's coarse source XMPC      20.2       21.5       15.1        -3.2
+the whole DC servo                              19.9       21.1       18.4        -1.3
+the regulation pair's bulks                     20.1       21.3       13.8        -4.6
+the tail, its mirror and the level shift        17.3       18.1       9.7         -6.8
+the DC servo and the pair's bulks               19.7       20.9       21.9        2.8
+the DC servo, the pair's bulks and the tail     16.9       17.7       19.2        18.4
+the bias block (extracted stage)                23.0       21.6       10.2        -7.9
+==============================================  =========  =========  ==========  ===========
+
+- XMPC is 200 um wide with its drain on IN and its n-well on VDD, so its drain junction couples IN to
+  VDD. A capacitive current into IN is indistinguishable from photocurrent, and it rises 6 dB an
+  octave, which is the slope of the outputs' gain from VDD above 10 MHz. The rest of the servo adds
+  3 dB more at 10 to 100 MHz.
+- MP2A and MP2B have their bulks on VDD, so body effect moves the tail node T at -13 dB from VDD, and T
+  drives IN through MP2A's gate-source capacitance. With the bulks held quiet T falls to -21 dB.
+- From 1 to 10 MHz the floor is 20.2 to 23.6 dB over corners. MN1A is a regulated cascode, while MN1B's
+  drain follows VDD through RLN with only its own output resistance (L = 0.13 um) against it. At 1 MHz
+  S2DN drops 0.9 dB against S2DP's 0.5 dB (tt), which is -26 dB of differential at S2D, and the gain
+  stage and buffers add about 5 dB to it.
+- The bias block's current moves by -8 dB per volt of supply (40%) below 100 kHz (extracted stage, tt).
+  Its beta multiplier's NMOS XMN2 has its drain on vbp, which follows VDD, and the core's loop amplifies
+  that drain conductance. A scratch copy with XMN2 held by an ideal cascode brought the sensitivity to
+  -24 dB and the 0.1 to 1 MHz minimum from 19.9 to 21.7 dB. A cascode needs its own gate bias and a new
+  start-up check, and the rows would still be bound at 10 to 700 MHz by the first two paths, so the bias
+  block was left as built.
+- The gain stage and the buffers add nothing measurable: holding them quiet moves no span by more than
+  0.1 dB.
+
+The rows stay on the pending list. Meeting them needs the coarse source's well (or its drain) kept off
+IN, the pair's bulks on a node that follows T, and a cascode or a supply-tracking gate for MN1B.
+
+Results of ``signoff sim`` of ``psrr`` on the extracted stage, before (the bench on commit 408bbfe's
+circuit) and after (this section's circuit), with the smallest value over two sub-spans:
+
+=======  ===============  ===============  ===============  ===============  ===============
+Corner   psrr_g3 before   psrr_g3 after    0.1 to 1 MHz     1 to 10 MHz      psrr_g3_band
+                                           after            after            before, after
+=======  ===============  ===============  ===============  ===============  ===============
+tt       -8.9 dB          10.2 dB          19.8 dB          21.1 dB          -18.4, -7.9 dB
+ss_cold  -8.0 dB          10.5 dB          19.1 dB          23.6 dB          -18.2, -8.6 dB
+ss_hot   -7.9 dB          9.8 dB           20.1 dB          22.7 dB          -17.2, -7.5 dB
+ff_cold  -9.4 dB          11.1 dB          20.0 dB          20.8 dB          -18.3, -7.1 dB
+ff_hot   -9.2 dB          10.7 dB          19.7 dB          20.2 dB          -17.6, -6.5 dB
+=======  ===============  ===============  ===============  ===============  ===============
+
+The other rows of ``ac``, ``ac_lit``, ``noise``, ``balance_corners``, ``stability``, ``op`` and
+``powerup`` were run at the five corners with the final circuit (``signoff sim``, no mismatch samples)
+and are met, apart from ``lf_lit_g3``, which was pending before. Against the CI run of 6027279 the
+figures that moved are the following:
+
+=========================  ========  ================  ================
+Row                        Corner    CI of 6027279     After
+=========================  ========  ================  ================
+servo_standing             ff_hot    4.19 uA           2.49 uA
+peaking_g2                 ss_cold   0.71 dB           1.04 dB
+lf_corner_g2               ss_cold   141.4 kHz         165.1 kHz
+lf_corner_g0               ss_hot    31.7 kHz          41.1 kHz
+lf_corner_g0               ff_hot    11.1 kHz          41.2 kHz
+noise                      ss_hot    227.9 nA          224.7 nA
+noise                      ff_hot    224.2 nA          221.7 nA
+powerup_offset             ff_hot    0.34 mV           0.14 mV
+=========================  ========  ================  ================
+
+Noise fell by 1.5 to 2.6 nA at every corner, as the larger filter takes VREF's noise further out of band,
+and the bandwidths rose by 0.4 to 1.3%. ``gain_step``, ``compress``, ``receive``, ``prbs`` and the
+mismatch rows were not rerun. ``signoff run signoff/tia_input.toml`` passes with the new rows (DRC, LVS
+with 63 devices, 1,730 fF of extracted wiring, 41,349 um2).
+
 Model
 -----
 
