@@ -806,11 +806,11 @@ the bias block (extracted stage)                23.0       21.6       10.2      
   -23.6 dB at 100 kHz and the 0.1 to 1 MHz minimum from 19.9 to 21.7 dB.
 - A real cascode on XMN2 was then tried in the bias block (XMN2C, its gate on a long NMOS diode fed by
   a unit PMOS, XR1 shortened to 40.4 um to bring the current back to 20 uA at tt). It gave -20.7 dB of
-  sensitivity at 100 kHz and 21.6 dB from 0.1 to 1 MHz at tt (psrr minima, scratch copy), and the start-up bench
-  settled at every corner. But with XMN2's drain held low the core's current spread over corners widened
-  from 12.8 to 29.8 uA to 11.6 to 31.6 uA (startup bench, ss_cold and ff_hot), and ``pair_margin`` at
-  ss_hot fell from 62.0 to 52.1 mV against its 50 mV. The bias block was left as built, since the rows
-  would still be bound at 10 to 700 MHz by the first two paths.
+  sensitivity at 100 kHz and 21.6 dB from 0.1 to 1 MHz at tt (psrr minima, scratch copy), and the
+  start-up bench settled at every corner. But with XMN2's drain held low the core's current spread over
+  corners widened from 12.8 to 29.8 uA to 11.6 to 31.6 uA (startup bench, ss_cold and ff_hot), and
+  ``pair_margin`` at ss_hot fell from 62.0 to 52.1 mV against its 50 mV. The bias block was left as
+  built, since the rows would still be bound at 10 to 700 MHz by the first two paths.
 - The gain stage and the buffers add nothing measurable: holding them quiet moves no span by more than
   0.1 dB.
 
