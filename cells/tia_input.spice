@@ -27,7 +27,7 @@ XMP2B D2B VREF T VDD sg13_lv_pmos w=160u l=0.2u ng=32
 * 0.4 of VDD, and above the antiphase gate filter's corner nothing else tracks it.
 XMPR X X VDD VDD sg13_lv_pmos w=3.8u l=0.4u ng=2       ; near the pair's density at 10 uA, long for a steady copy
 XRX X VREFR VSS rppd w=0.5u l=67.9u b=0                ; 35 kOhm
-XRREF VREFR VSS VSS rppd w=0.5u l=53.7u b=0            ; 28.2 kOhm, IN near 0.44 of VDD less the pair's Vsg
+XRREF VREFR VSS VSS rppd w=0.5u l=53.7u b=0            ; 28.2 kOhm, IN near 0.44 of VDD less the pair's Vsg, 0.4 um up for XCRF's gate leakage at ff_hot
 XRRF VREFR VREF VSS rppd w=0.5u l=385u b=0             ; 200 kOhm
 XCRF VSS VREF VSS VSS sg13_lv_nmos w=200u l=10u ng=16   ; 20 pF, 40 kHz with XRRF, long L so it stays inverted near 0.3 V
 

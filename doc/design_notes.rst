@@ -710,7 +710,7 @@ OUTP - OUTN                +7.9        +8.9        +18.5       -21.0       -10.0
 **VREF returns to VSS.** IN feeds the photodiode and XRIN, which both return to VSS, so IN and the node
 that the booster copies onto it must be quiet against VSS. The reference chain makes VREF a fraction of
 VDD on purpose (0.44 of VDD less the pair's Vsg, for the tail's headroom over the supply range), so VREF
-follows VDD by k = 0.4 at low frequency, and the filter sets how far that reaches the input:
+follows VDD by k = 0.4 at low frequency, and the filter sets how far that reaches the input::
 
   VREF / VDD = k / (1 + j w RRF CRF)
 
