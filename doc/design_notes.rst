@@ -849,13 +849,13 @@ noise                      ff_hot    224.2 nA          221.7 nA
 powerup_offset             ff_hot    0.34 mV           0.14 mV
 =========================  ========  ================  ================
 
-Noise fell by 1.5 to 2.6 nA at every corner, as the larger filter takes VREF's noise further out of band,
-and the bandwidths rose by 0.4 to 1.3%. With 20 mismatch samples, ``servo_reserve`` at ss_cold reads
-17.6 uA at worst (18.9 in CI) and ``powerup_offset_mismatch`` 5.06 mV at ff_hot and 4.68 mV at ss_cold
-(5.30 and 4.80 in CI). ``balance_cold_mismatch``, pending before, reads 1.34 dB with 5 of 20 samples
-over 1 dB, against 1.32 dB and 4 samples in its pending reason. ``gain_step``, ``compress``,
-``receive``, ``prbs`` and the crossings were not rerun. ``signoff run signoff/tia_input.toml`` passes with the new rows (DRC, LVS
-with 63 devices, 1,730 fF of extracted wiring, 41,349 um2).
+Noise fell by 1.6 to 3.3 nA at every corner and the bandwidths rose by 0.7 to 1.3%, neither traced to
+its cause. With 20 mismatch samples, ``servo_reserve`` at ss_cold reads 17.6 uA at worst (18.9 in CI)
+and ``powerup_offset_mismatch`` 5.06 mV at ff_hot and 4.68 mV at ss_cold (5.30 and 4.80 in CI).
+``balance_cold_mismatch``, pending before, reads 1.34 dB with 5 of 20 samples over 1 dB, against
+1.32 dB and 4 samples in its pending reason. ``gain_step``, ``compress``, ``receive``, ``prbs`` and the
+crossings were not rerun. ``signoff run signoff/tia_input.toml`` passes with the new rows (DRC, LVS with
+63 devices, 1,730 fF of extracted wiring, 41,349 um2).
 
 Model
 -----
