@@ -1,0 +1,49 @@
+pontia supply rejection at the maximum setting, dark
+.param cpd=0.5p
+
+* RECEIVER UNDER TEST
+* The fixture of benches/receiver.inc, with the supply's small-signal source in series with Vdd.
+.include cells/pontia_rx.spice
+Vdd supply 0 dc {vdd}
+Vripple vdd supply dc 0 ac 1
+xrx vdd 0 in outp outn gain1 gain0 pontia_rx
+
+* PHOTODIODE
+Cpd pd 0 {cpd}
+Rpd pd in 50
+Ipd pd 0 dc 0
+
+* NEXT-STAGE INPUTS
+Clp outp 0 100f
+Cln outn 0 100f
+
+.include benches/pins_static.inc
+
+.control
+set num_threads=1
+ac dec 40 1e5 7e8
+
+* Supply amplitude over differential output amplitude, with 1 V on the supply
+let rejection = -db(v(outp) - v(outn))
+let hertz = real(frequency)
+let last = length(hertz) - 1
+if hertz[0] > 1.0001e5 or hertz[last] < 6.999e8
+  echo "psrr: the sweep does not span 100 kHz to 700 MHz"
+  quit 1
+end
+
+* Each window's smallest value, taken over its own points. A .meas window that misses the sweep gives
+* 0 rather than a failure, so the windows are masks on the frequency vector instead.
+let low_window = (hertz ge 1e5) and (hertz le 1e8)
+let band_window = (hertz ge 1e8) and (hertz le 7e8)
+if mean(low_window)*length(hertz) < 10 or mean(band_window)*length(hertz) < 10
+  echo "psrr: too few points in a window"
+  quit 1
+end
+let psrr_g3_db = vecmin(rejection + 1e9*(1 - low_window))
+let psrr_g3_band_db = vecmin(rejection + 1e9*(1 - band_window))
+echo "psrr_g3_db = $&psrr_g3_db"
+echo "psrr_g3_band_db = $&psrr_g3_band_db"
+wrdata psrr_g3.txt rejection
+.endc
+.end
