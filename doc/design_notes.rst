@@ -732,10 +732,18 @@ and the follower's output common mode in the gain_block bench falls from 0.30 to
 the buffer sink's margin at ss_hot falling from 91 to 68 mV (``signoff sim`` of op_settings and
 gain_block at the five corners). An 87.5 um replica gave 65 mV at ss_cold but left the sink 60 mV.
 
-The gain stage's tail has 96 to 208 mV of margin at settings 1 to 3, and falls to -10.6 mV at ss_hot
+The gain stage's tail had 96 to 208 mV of margin at settings 1 to 3, and fell to -10.6 mV at ss_hot
 and 40 mV at ff_hot at setting 0, because the three setting-0 copies of each input device pull their
-current through the 1 kOhm loads and lower the S2D common mode, which is the stage's input common mode,
-by about 0.12 V (op_settings at ss_hot and ff_hot).
+current through the 1 kOhm loads and lowered the S2D common mode, which is the stage's input common
+mode, from 1.037 to 0.883 V at ss_hot (op_settings at ss_hot and ff_hot, scratch op). The drop is
+the copies' current times RL, so a second load R0 switched in at setting 0 scales it by
+R0 / (R0 + RL). A PMOS switch from VDD on SW3B and 0.9 kOhm to each S2D node (XSCMP, XRCMP and their
+twins) lifted S2D to 0.985 V at ss_hot. R0 also shunts the differential signal at setting 0, which
+took its transimpedance 0.7 dB down, so segment 3 went from 1.3 to 2.8 um a side to give it back
+(52.26 dBOhm at 100 MHz before, 52.53 after, scratch ac at ss_hot on the schematic stage). A switch of
+4 um gave only two thirds of the lift, as its own resistance took part of R0. The tail now keeps
+55 mV or more at every corner and setting (op_settings at the five corners on the extracted stage), and
+the ac bench gives a gain range of 19.47 dB at ss_hot against 19.62 dB before.
 
 Bias
 ----
