@@ -742,7 +742,7 @@ twins) lifted S2D to 0.985 V at ss_hot. R0 also shunts the differential signal a
 took its transimpedance 0.7 dB down, so segment 3 went from 1.3 to 2.8 um a side to give it back
 (52.26 dBOhm at 100 MHz before, 52.53 after, scratch ac at ss_hot on the schematic stage). A switch of
 4 um gave only two thirds of the lift, as its own resistance took part of R0. The tail now keeps
-55 mV or more at every corner and setting (op_settings at the five corners on the extracted stage), and
+66 mV or more at every corner and setting (op_settings at the five corners on the extracted stage), and
 the ac bench gives a gain range of 19.47 dB at ss_hot against 19.62 dB before.
 
 Bias
