@@ -81,7 +81,7 @@ XMNC YC NQ VSS VSS sg13_lv_nmos w=16u l=2u ng=4               ; Ic/4
 XMPCD YC YC VDD VDD sg13_lv_pmos w=1.6u l=2u ng=1
 XRYG YC YG VSS rppd w=0.5u l=38u b=0                         ; 20 kOhm
 XCYG VDD YG VDD VDD sg13_lv_pmos w=240u l=1u ng=60           ; 2.6 pF, short fingers for little channel noise
-XMPC IN YG VDD VDD sg13_lv_pmos w=40u l=2u ng=8              ; 25 times XMPCD, 6.25 from Ic
+XMPC IN YG VDD NWQ sg13_lv_pmos w=40u l=2u ng=8              ; 25 times XMPCD, 6.25 from Ic
 
 * OVERFLOW SOURCE
 * From about 0.25 mA on, XMPC runs out of gate voltage, Ic rises, and the overflow source takes the
@@ -93,7 +93,16 @@ XMNE YE NQ VSS VSS sg13_lv_nmos w=16u l=2u ng=4               ; Ic/4
 XMPED YE YE VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
 XRYE YE YEG VSS rppd w=0.5u l=1923u b=0                      ; 1 MOhm
 XCYE VDD YEG VDD VDD sg13_lv_pmos w=120u l=2u ng=30           ; 2.6 pF, about 60 kHz
-XMPE IN YEG VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6            ; 50 times XMPED, 12.5 from Ic
+XMPE IN YEG VDD NWQ sg13_lv_pmos w=30u l=0.5u ng=6            ; 50 times XMPED, 12.5 from Ic
+
+* QUIET WELL
+* The coarse and overflow sources have their drains on IN and sit in a well of their own, held at VDD
+* through XRNW and decoupled to VSS by XCNW, so that their drain junctions do not put supply ripple on
+* IN. Both are off in the dark, so the body effect of the ripple on their sources costs nothing there.
+* XMPF stays on VDD: it carries the dark current, and its body effect would cost more below 10 MHz
+* than its small drain junction does above.
+XRNW VDD NWQ VSS rppd w=0.5u l=38.5u b=0                      ; 20 kOhm, short because XCNW leaks 0.3 uA at 1.2 V
+XCNW VSS NWQ VSS VSS sg13_lv_nmos w=100u l=10u ng=8           ; 10 pF, 0.8 MHz with XRNW
 
 * SINK
 * XMPT feeds ZK with 4 uA and XMNK takes 4 Ic, so the sink diode carries 4 uA - 4 Ic and turns

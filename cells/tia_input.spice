@@ -18,8 +18,8 @@ XMPD IBP_TIA1 IBP_TIA1 VDD VDD sg13_lv_pmos w=8u l=0.2u ng=1
 XRTF IBP_TIA1 TG VSS rppd w=0.5u l=96u b=0           ; 50 kOhm with CTF keeps the mirror's noise out of band
 XCTF VDD TG VDD VDD sg13_lv_pmos w=40u l=25u ng=4      ; 11 pF
 XMPT T TG VDD VDD sg13_lv_pmos w=768u l=0.2u ng=96     ; 96 x 20 uA
-XMP2A D2A IN T VDD sg13_lv_pmos w=160u l=0.2u ng=32
-XMP2B D2B VREF T VDD sg13_lv_pmos w=160u l=0.2u ng=32
+XMP2A D2A IN T T sg13_lv_pmos w=160u l=0.2u ng=32     ; own well on T, so the supply moves no threshold
+XMP2B D2B VREF T T sg13_lv_pmos w=160u l=0.2u ng=32
 
 * PAIR REFERENCE
 * VREF's filter returns to VSS. The booster holds IN on VREF, and IN feeds the photodiode and XRIN,
