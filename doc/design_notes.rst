@@ -1011,6 +1011,86 @@ and ``powerup_offset_mismatch`` 5.06 mV at ff_hot and 4.68 mV at ss_cold (5.30 a
 crossings were not rerun. ``signoff run signoff/tia_input.toml`` passes with the new rows (DRC, LVS with
 63 devices, 1,730 fF of extracted wiring, 41,349 um2).
 
+Supply rejection, second round
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the reworked servo the ``psrr`` bench read 14.0 dB on ``psrr_g3`` and -4.7 dB on
+``psrr_g3_band`` at tt (``signoff sim``, commit 1cc1550). The two paths above 10 MHz were cut as
+follows.
+
+**The coarse and overflow sources sit in a quiet well.** XMPC and XMPE have their drains on IN, and
+their wells now sit on NWQ, which XRNW holds at VDD and XCNW decouples to VSS. The drain junctions
+(capacitance Cd) then inject a current ``i = s Cd vNWQ`` into IN, with::
+
+  vNWQ / vDD = (1 + s RNW Cs) / (1 + s RNW (CNW + Cs + Cd))
+
+where Cs is the source junctions on VDD. Above the corner ``1 / (2 pi RNW CNW)`` the injection stops
+rising and stays at the level that the old connection gave at the corner, while the capacitive divider
+``Cs / CNW`` bounds it from below. With the kit's default junction areas Cs and Cd of both devices come
+to a few tenths of a pF (an estimate, not simulated), so a 10 pF XCNW keeps the divider near 30 dB.
+XCNW is a long NMOS with its gate at 1.2 V, which leaks 0.29 uA at tt (58 mV across a 200 kOhm trial
+resistor, scratch operating point), so XRNW is 20 kOhm. That puts the corner at 0.8 MHz, more than a
+decade under the 10 to 100 MHz span, and leaves 6 mV of forward bias on the source junctions at tt.
+Both devices are off in the dark, so the body effect of the ripple between their sources and the
+quiet well costs nothing at the bench's operating point.
+
+XMPF, the fine source, stays in the VDD well. It carries the dark current (9 uA at tt), and with its
+well quiet its body effect turns the supply into an output current ``gmb vDD / (1 + gm RFO)``, flat
+with frequency, which lowered the 0.1 to 1 MHz span by 2.6 dB (attempts below).
+
+**The regulation pair's bulks are on T.** MP2A and MP2B and their dummies DPAIR are in an n-well of
+their own on T, tapped on the row above the pair, with a VSS tap row in place of the VDD tap below it.
+The supply then moves no threshold of the pair, and T no longer drives IN through MP2A's gate
+capacitance. The bulk on the source removes the body effect of about 0.3 V of source-to-well bias, so T
+fell by 44 mV at tt (0.906 to 0.862 V, scratch operating point on the extracted stage with the pair's
+bulks moved in the netlist). The headroom stack on the pair's side is
+
+  VDD = Vsd(MPT) + Vsd(MP2B) + Vgs(MLB)
+
+and T's fall moves 44 mV from MP2B to the tail MPT. On the op bench at ss_hot ``pair_margin`` rose
+from 62.0 to 75.0 mV, now bound by MP2B, with the tail at 98.3 mV, and ``booster_gain`` reads 11.4
+(11.6 before), so the pair was not re-centred.
+
+Attempts (``psrr`` minima over four spans, extracted stage, tt; the scratch runs are copies of the
+bench's run folder with the netlist edited, the last lines are ``signoff sim``):
+
+================================================  =========  =========  ==========  ===========
+Change                                            0.1-1 MHz  1-10 MHz   10-100 MHz  0.1-0.7 GHz
+================================================  =========  =========  ==========  ===========
+none (main, scratch copy)                         20.2       20.4       14.0        -4.7
+XMPF, XMPC, XMPE in a quiet well (200 kOhm)       17.6       17.7       14.5        -3.7
+XMPC, XMPE in a quiet well (200 kOhm)             20.2       20.4       15.3        -3.8
+the pair's bulks on T (netlist only)              20.1       20.3       17.6        -1.3
+both, 200 kOhm and 10 pF                          20.1       20.3       19.1        -0.1
+both, 20 kOhm and 10 pF                           20.1       20.3       19.1        -0.1
+both, 20 kOhm and 5 pF                            20.1       20.3       19.0        -0.1
+both, pair in its own well (a86e494, signoff)     20.0       20.2       20.0        1.0
+================================================  =========  =========  ==========  ===========
+
+The drawn well on T adds 0.9 dB at 10 to 100 MHz and 1.1 dB in the band over the netlist edit. This
+was not traced. On the circuit of a86e494 two more scratch copies held one block on a quiet supply:
+the whole DC servo gave 22.3, 22.3, 21.6 and 2.8 dB over the four spans, and the bias block gave
+20.0, 20.3, 20.0 and 1.0 dB. The servo's remaining share therefore lies in its own current paths (the
+fine source and the transconductor that sets it), which are outside this round, and the bias block no
+longer limits the 0.1 to 1 MHz span. The 1 to 10 MHz floor of MN1B's drain conductance and the bias
+block's sensitivity were not worked on.
+
+Results of ``signoff sim`` of ``psrr`` on the extracted stage, commit a86e494:
+
+=======  ================  ==================
+Corner   psrr_g3           psrr_g3_band
+=======  ================  ==================
+tt       19.98 dB          1.04 dB
+ss_cold  20.52 dB          -0.54 dB
+ss_hot   21.45 dB          0.78 dB
+ff_cold  19.51 dB          2.35 dB
+ff_hot   19.75 dB          3.41 dB
+=======  ================  ==================
+
+At tt the minimum of ``psrr_g3`` falls at two places, near 0.6 MHz (20.0 dB) and at the window's
+upper end at 100 MHz (20.0 dB). ``psrr_g3`` misses by 0.5 dB at worst (ff_cold) and ``psrr_g3_band``
+by 0.5 dB at ss_cold, so both rows stay on the pending list.
+
 Model
 -----
 
