@@ -1091,6 +1091,30 @@ At tt the minimum of ``psrr_g3`` falls at two places, near 0.6 MHz (20.0 dB) and
 upper end at 100 MHz (20.0 dB). ``psrr_g3`` misses by 0.5 dB at worst (ff_cold) and ``psrr_g3_band``
 by 0.5 dB at ss_cold, so both rows stay on the pending list.
 
+The other rows of ``ac``, ``ac_lit``, ``noise``, ``noise_lit``, ``op``, ``stability``, ``powerup`` and
+``balance_corners`` were run at the five corners on commit a86e494 (``signoff sim``, no mismatch
+samples) and are met, apart from ``lf_lit_g3``, which was pending before and moved up by 7 to 13 kHz
+(348, 379 and 443 kHz at tt, ff_hot and ff_cold, against 341, 373 and 430 kHz in its pending reason).
+That shift was not traced. The closest figures to their limits:
+
+=========================  ========  ==========
+Row                        Corner    Figure
+=========================  ========  ==========
+bw_g3                      ss_hot    756.2 MHz
+peaking_g0                 ss_cold   0.85 dB
+noise                      ff_hot    213.8 nA
+noise_lit                  ff_hot    240.7 nA
+noise_lit                  ss_hot    240.5 nA
+pair_margin                ss_hot    75.0 mV
+booster_gain               ff_hot    10.3
+servo_standing             ff_hot    2.92 uA
+regulation_stability       ss_cold   50.7 deg
+balance_gain_corners       ss_cold   0.67 dB
+=========================  ========  ==========
+
+``signoff run signoff/tia_input.toml`` passes with the pair's well on T (DRC, LVS, extraction,
+41,207 um2).
+
 Model
 -----
 
