@@ -1102,6 +1102,7 @@ Row                        Corner    Figure
 =========================  ========  ==========
 bw_g3                      ss_hot    756.2 MHz
 peaking_g0                 ss_cold   0.85 dB
+peak_lit_g3                ff_cold   1.19 dB
 noise                      ff_hot    213.8 nA
 noise_lit                  ff_hot    240.7 nA
 noise_lit                  ss_hot    240.5 nA
