@@ -5,20 +5,25 @@ XMN1A S2DP GA IN VSS sg13_lv_nmos w=5u l=0.13u ng=2    ; strong inversion keeps 
 
 * SETTING 0 CURRENT
 * At the lowest setting a 0.5 mA pp photocurrent swings both input devices by 0.25 mA either way, so
-* an extra IN sink, three more common-gate devices and three more antiphase devices are switched in.
-* The copies keep every device at its density, so GA and F hold their levels across the step and
-* MN1B's slow gate filter sees no jump. Noise does not count there.
-XRIN0 IN S0 VSS rppd w=2u l=12.3u b=0                  ; 1.6 kOhm, the current of MN1B0
-XSIN0 S0 SW3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+* three more common-gate devices, three more antiphase devices and a sink for the copies' current are
+* switched in. The copies keep every device at its density, so GA and F hold their levels across the
+* step and MN1B's slow gate filter sees no jump. Noise does not count there.
+* The sink must take what the antiphase copies add, within 3 uA at every corner, or the servo moves by
+* the difference at each step. A resistor on V(IN) missed by -9 to +25 uA. The sink mirrors the pair
+* reference at L = 1 um, the length whose drain-voltage error best follows the short input devices'.
 XMN1A0 S2DP GA A0S VSS sg13_lv_nmos w=15u l=0.13u ng=6   ; three more copies of MN1A
 XSA0S A0S SW3 IN VSS sg13_lv_nmos w=20u l=0.13u ng=4    ; in the source, so S2DP and GA see no switch
+XMPS0 NS X VDD VDD sg13_lv_pmos w=7.6u l=0.4u ng=4      ; twice the reference chain, as XMPRB
+XMNS0 NS NS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMS0 SK NS VSS VSS sg13_lv_nmos w=32.16u l=1u ng=8      ; 8.04 times XMNS0, the antiphase copies' current
+XSS0 A0S SW3 SK VSS sg13_lv_nmos w=20u l=0.13u ng=4     ; on A0S, so IN sees no switch junction
 
 * REGULATION PAIR
 XMPD IBP_TIA1 IBP_TIA1 VDD VDD sg13_lv_pmos w=8u l=0.2u ng=1
 XRTF IBP_TIA1 TG VSS rppd w=0.5u l=96u b=0           ; 50 kOhm with CTF keeps the mirror's noise out of band
 XCTF VDD TG VDD VDD sg13_lv_pmos w=40u l=25u ng=4      ; 11 pF
 XMPT T TG VDD VDD sg13_lv_pmos w=768u l=0.2u ng=96     ; 96 x 20 uA
-XMP2A D2A IN T VDD sg13_lv_pmos w=160u l=0.2u ng=32
+XMP2A D2A IN T VDD sg13_lv_pmos w=160u l=0.2u ng=32   ; 10 mS a side at 0.96 mA, the pair's noise under 250 nA
 XMP2B D2B VREF T VDD sg13_lv_pmos w=160u l=0.2u ng=32
 
 * PAIR REFERENCE
@@ -29,7 +34,7 @@ XRRF VREFR VREF VSS rppd w=0.5u l=385u b=0             ; 200 kOhm
 XCRF VDD VREF VDD VDD sg13_lv_pmos w=200u l=1u ng=16    ; 3 pF, wide fingers for a low series resistance
 
 * MIRROR LOAD
-XMLB D2B D2B VSS VSS sg13_lv_nmos w=48u l=0.6u ng=8
+XMLB D2B D2B VSS VSS sg13_lv_nmos w=48u l=0.6u ng=8    ; L for a gain of 10 to 13, short enough to keep its pole out of band
 XMLA D2A D2B VSS VSS sg13_lv_nmos w=48u l=0.6u ng=8
 
 * BOOSTER GAIN BELOW SETTING 3
@@ -51,11 +56,11 @@ XMPFS GA TG VDD VDD sg13_lv_pmos w=80u l=0.2u ng=10   ; 0.2 mA
 XMFA VSS D2A GA GA sg13_lv_pmos w=64u l=0.13u ng=16
 
 * ANTIPHASE DEVICE
-XMN1B S2DN GB F VSS sg13_lv_nmos w=56u l=0.13u ng=8
+XMN1B S2DN GB F VSS sg13_lv_nmos w=56u l=0.13u ng=8    ; gm matched to MN1A's through alpha, for balance at setting 3
 XMN1B0 B0 GB0 F VSS sg13_lv_nmos w=168u l=0.13u ng=24    ; three more copies of MN1B at setting 0
 XSB0 S2DN SW3B B0 VDD sg13_lv_pmos w=20u l=0.13u ng=4   ; in the drain, so only its junction is on S2DN
-XMF VDD GA F VSS sg13_lv_nmos w=18u l=0.13u ng=4
-XRF F VSS VSS rppd w=4u l=4.5u b=0
+XMF VDD GA F VSS sg13_lv_nmos w=18u l=0.13u ng=4       ; copies GA onto F with a gain alpha near 0.8
+XRF F VSS VSS rppd w=4u l=4.5u b=0                   ; 290 Ohm, sets MF's current near 0.7 mA
 XRF0 F SF0 VSS rppd w=2u l=8.1u b=0                      ; 1.05 kOhm carries MN1B0's current, so F holds its level
 XSF0 SF0 SW3 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
@@ -75,13 +80,13 @@ XRLN VDD S2DN VSS rppd w=2u l=7.7u b=0
 
 * GAIN SEGMENTS
 * Switches sit between the two halves of each segment, so their junctions stay off S2DP and S2DN.
-XRG1P S2DP G1P VSS rppd w=2u l=5.6u b=0
+XRG1P S2DP G1P VSS rppd w=2u l=5.6u b=0                 ; 728 Ohm a half, on at settings 0 to 2
 XSW1 G1P SW1B G1N VDD sg13_lv_pmos w=5u l=0.13u ng=1
 XRG1N G1N S2DN VSS rppd w=2u l=5.6u b=0
-XRG2P S2DP G2P VSS rppd w=2u l=1.9u b=0
+XRG2P S2DP G2P VSS rppd w=2u l=1.9u b=0                 ; 247 Ohm a half, on at settings 0 and 1
 XSW2 G2P SW2B G2N VDD sg13_lv_pmos w=10u l=0.13u ng=2
 XRG2N G2N S2DN VSS rppd w=2u l=1.9u b=0
-XRG3P S2DP G3P VSS rppd w=2u l=1.3u b=0
+XRG3P S2DP G3P VSS rppd w=2u l=1.3u b=0                 ; 169 Ohm a half, on at setting 0
 XSW3 G3P SW3B G3N VDD sg13_lv_pmos w=20u l=0.13u ng=4
 XRG3N G3N S2DN VSS rppd w=2u l=1.3u b=0
 
@@ -101,4 +106,10 @@ XSXP2 XP SW1B CP2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XCXP2 VDD CP2 VDD VDD sg13_lv_pmos w=2u l=0.8u ng=1
 XSXN2 XN SW1B CN2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XCXN2 VDD CN2 VDD VDD sg13_lv_pmos w=2u l=0.8u ng=1
+* Each plate is held at its source node while its switch is off, so it carries no charge into XP or XN
+* at the step into setting 3. The hold is long, so the plates stay out of band at settings 0 to 2.
+XHXP1 CP1 SW1 XP VSS sg13_lv_nmos w=0.5u l=4u ng=1
+XHXN1 CN1 SW1 XN VSS sg13_lv_nmos w=0.5u l=4u ng=1
+XHXP2 CP2 SW1 XP VSS sg13_lv_nmos w=0.5u l=4u ng=1
+XHXN2 CN2 SW1 XN VSS sg13_lv_nmos w=0.5u l=4u ng=1
 .ends
