@@ -15,8 +15,10 @@ XMN1A0 S2DP GA A0S VSS sg13_lv_nmos w=15u l=0.13u ng=6   ; three more copies of 
 XSA0S A0S SW3 IN VSS sg13_lv_nmos w=20u l=0.13u ng=4    ; in the source, so S2DP and GA see no switch
 XMPS0 NS X VDD VDD sg13_lv_pmos w=7.6u l=0.4u ng=4      ; twice the reference chain, as XMPRB
 XMNS0 NS NS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-XMS0 SK NS VSS VSS sg13_lv_nmos w=32.16u l=1u ng=8      ; 8.04 times XMNS0, the antiphase copies' current
-XSS0 A0S SW3 SK VSS sg13_lv_nmos w=20u l=0.13u ng=4     ; on A0S, so IN sees no switch junction
+XMS0 SK NS VSS VSS sg13_lv_nmos w=32.4u l=1u ng=8       ; 8.1 times XMNS0, the antiphase copies' current
+* The sink returns to IN, not to A0S. XSA0S then carries the copies' current, and its drop keeps the
+* copies a little under MN1A's density, which holds GA and F closer across the step.
+XSS0 IN SW3 SK VSS sg13_lv_nmos w=5u l=0.13u ng=1       ; narrow, for little junction on IN
 
 * REGULATION PAIR
 XMPD IBP_TIA1 IBP_TIA1 VDD VDD sg13_lv_pmos w=8u l=0.2u ng=1

@@ -18,8 +18,8 @@ DEVICES = [
     # setting-0 sink, mirrored from the pair reference
     ("MPS0",   "pmos", 7.6,   0.4,   4,   1,     "NS X VDD VDD"),
     ("MNS0",   "nmos", 4.0,   1.0,   1,   1,     "NS NS VSS VSS"),
-    ("MS0",    "nmos", 32.16, 1.0,   8,   2,     "SK NS VSS VSS"),
-    ("SS0",    "nmos", 20.0,  0.13,  4,   1,     "A0S SW3 SK VSS"),
+    ("MS0",    "nmos", 32.4,  1.0,   8,   2,     "SK NS VSS VSS"),
+    ("SS0",    "nmos", 5.0,   0.13,  1,   1,     "IN SW3 SK VSS"),
     # regulation pair, its tail and the tail's mirror
     ("MPD",    "pmos", 8.0,   0.2,   1,   1,     "IBP_TIA1 IBP_TIA1 VDD VDD"),
     ("RTF",    "rppd", 0.5,   96.0,  1,   3,     "IBP_TIA1 TG VSS"),
