@@ -375,7 +375,8 @@ ff_hot on commit 29cc63f gave the same figures to the last digit and took 11.4 m
 
 - the servo's own offset in light, which every step up multiplies by the gain ratio until the loop
   follows,
-- a kick on the steps to and from setting 0 (up to -19.6 mV at ss_cold on the step from 0 to 1),
+- an offset on the steps to and from setting 0 (up to -19.6 mV at ss_cold on the step from 0 to 1),
+  which decays with the lit loop's time constant and came mostly from a static current gap (below),
 - a kick on the step from 2 to 3 (-8.1 mV at tt, -13.2 mV at ss_cold, 0.2 to 1 us after the step).
 
 **The servo's offset in light.** The servo holds OUTP - OUTN at its amplifier's input offset, which
@@ -424,18 +425,17 @@ records give 2.24 (ff_hot, 6.48 to 14.51 mV), 2.22 (tt), 2.20 (ss_hot), 2.23 (ff
 (ss_cold), within 5%, and the steps down halve it. For the 5 mV row the static offset in light must
 therefore stay under about 2.2 mV at every corner, before either kick is counted.
 
-**The kick on the steps to and from setting 0 is not the servo's DC current gap.** The scratch op
-gives the servo's lit current at settings 0, 1 and 2 as 263.2, 255.9 and 258.2 uA at tt and 229.6,
-238.2 and 247.4 uA at ff_hot. Were that gap an error current at IN, the step from 1 to 2 would read
-the static offset times 2.15 less the gap times Zt at setting 2, 1.7 mV at tt and 7.1 mV at ff_hot.
-The records read 3.5 and 14.5 mV, which the ratio alone gives, so most of the gap appears to be
-taken up by IN's level and never to reach the outputs. The kick on the step from 0 to 1 reads -6.5 mV at tt,
--15.3 mV at ss_hot and -21.8 mV at ss_cold beyond the ratio term, and decays over 1 to 2 us, the
-lit loop's time constant, so it comes from the switching itself. Candidates are MN1B0's gate filter
-(XRGB0, XCGB0) after its drain swings by about 0.8 V, and F and GA during the copies' turn-off. A
-single-step scratch deck that probes GB0, F, GA and the servo's current is the next step, and we
-have not run it. The scratch op failed to converge at ss_cold at settings 0, 1 and 2, so ss_cold has
-no DC figure here.
+**The offset on the steps to and from setting 0 was a static current gap.** We first read it as a
+switching kick, because the lit gap on the step from 1 to 2 reached no output. That gap is the
+current V_os / Zt(g) with which the servo holds its own offset in light at each setting, so it is the
+ratio term above seen from the input (Gain steps and input range). The gap on
+the steps to and from setting 0 is a different one. Operating points of the receiver at settings 0
+and 1 give the servo's current into IN as 43.9 against 18.2 uA in the dark at ss_cold, and 290.4
+against 266.2 uA with 0.25 mA of mean (review of commit 408bbfe, G2). A step from 0 to 1 in light
+then read -17.2 mV, where the gap times setting 1's transimpedance at 1 MHz (728 Ohm) predicts
+17.6 mV. The cause was XRIN0, a resistor whose current follows V(IN), against the antiphase copies,
+whose current follows the short input devices' drain voltage. The setting-0 branch was reworked as
+the next section describes, and the convergence failure at ss_cold is traced there as well.
 
 **Attempts on the static offset.** Each was checked in the scratch op at the five corners, dark and
 with 0.25 mA of mean, and neither was committed.
@@ -598,6 +598,139 @@ The gain stage's tail has 96 to 208 mV of margin at settings 1 to 3, and falls t
 and 40 mV at ff_hot at setting 0, because the three setting-0 copies of each input device pull their
 current through the 1 kOhm loads and lower the S2D common mode, which is the stage's input common mode,
 by about 0.12 V (op_settings at ss_hot and ff_hot).
+
+Gain steps and input range
+--------------------------
+
+At setting 0 three copies of MN1A (XMN1A0, their source switched onto IN by XSA0S), three copies of
+MN1B (XMN1B0, with a gate filter of their own) and a sink for the copies' current are switched in. The
+servo nulls the outputs, so the CG side carries what the antiphase side carries, and its current into
+IN at setting g is ::
+
+  I_servo(g) = V(IN)/R_IN + I_S0(g) + I_pd - I_B(g) - I_B0(g) - V_os / Zt(g)
+
+with R_IN the IN sink XRIN, I_S0 the setting-0 sink (zero at settings 1 to 3), I_B and I_B0 the
+currents of MN1B and of its copies, V_os the servo's output offset and Zt(g) the DC transimpedance from
+IN to OUTP - OUTN. A step from 1 to 0 therefore moves the servo by ::
+
+  dI = I_S0 - I_B0 - (I_B(0) - I_B(1)) + dV(IN)/R_IN - V_os (1/Zt(0) - 1/Zt(1))
+
+The sink must follow the copies' current and MN1B's own change. S2DN falls by 0.13 to 0.21 V at
+setting 0, because the copies draw their current through the 1 kOhm loads, and the short input
+devices lose about 10% of their current per 0.1 V of drain voltage. The last term is the servo's own
+offset in light. It is 2.7 uA at tt (V_os = 1.7 mV, Zt = 247 and 402 Ohm) and about 8 uA at ff_hot
+(6.5 mV), and only a smaller lit offset of the servo removes it.
+
+A scratch op of the receiver at settings 0 and 1 in the dark (schematic stage, commit 408bbfe) gives
+each branch's current into IN:
+
+=========  =====  ===============  ===============  =============  ==============  ==========
+Corner     V(IN)  Copies I_B0      I_B(0) - I_B(1)  Sink needed    XRIN0, V(IN)/R  Gap
+=========  =====  ===============  ===============  =============  ==============  ==========
+tt         0.312  189.6 uA         -13.5 uA         176.4 uA       184.9 uA        +8.5 uA
+ss_cold    0.274  132.3 uA         -7.1 uA          124.0 uA       149.5 uA        +25.4 uA
+ss_hot     0.297  151.1 uA         -9.9 uA          142.4 uA       157.8 uA        +15.4 uA
+ff_cold    0.327  231.8 uA         -16.5 uA         216.4 uA       216.9 uA        +0.5 uA
+ff_hot     0.356  251.1 uA         -20.7 uA         230.3 uA       230.2 uA        -0.1 uA
+=========  =====  ===============  ===============  =============  ==============  ==========
+
+The needed sink runs from 14.7 (ss_cold) to 16.5 (ff_hot) times the pair reference's current I_X, and
+from 2.13 to 2.38 times MN1B's own current, and no mix of a bias current and a resistor current
+followed it within 3 uA (least-squares fits over the five corners left 3.8 to 10.5 uA at the worst
+corner). A mirror of the pair reference came closest once its own drain-voltage error was put to use.
+With the reference at 2 I_X (XMPS0, a copy of XMPRB) and the sink's length swept, the spread of the
+needed ratio over the five corners was (scratch op, dark, the sink on A0S):
+
+======  ==========================  ==================================
+L       Spread of the needed ratio  Gap at the best ratio, five corners
+======  ==========================  ==================================
+0.13    +-2.6%                      -4.4 to +7.7 uA
+0.25    +-2.0%                      -3.7 to +6.1 uA
+0.5     +-1.7%                      -2.5 to +4.1 uA
+1       +-1.6%                      -2.5 to +2.5 uA
+2       +-2.3%                      -5.0 to +2.8 uA
+======  ==========================  ==================================
+
+The sink is XMS0 at L = 1 um, 8.1 times XMNS0. We recorded these attempts:
+
+1. The sink on A0S, so that XSA0S carries no DC current (commit ad47074). servo_step gave -2.5 uA
+   dark and -5.0 uA lit at tt and +2.2 and +1.0 uA at ss_cold (``signoff sim``, extracted), and the
+   step from 0 to 1 at ss_cold fell from -19.6 to +1.1 mV in gain_step. The step from 1 to 0 at tt
+   read -9.1 mV, though. With no drop across XSA0S the copies ran at MN1A's density, MN1A fell from
+   83.4 to 66.7 uA, and F moved by -5.6 mV (scratch op, tt, lit). MN1B's gate filter holds GB, so a
+   step of F turns into a current step that decays with the filter's 1 us.
+2. A second output of the same mirror on F, in place of XRF0. F still moved by -6.9 to +1.9 mV, and the F sink kept only 9 mV of margin at ss_hot (scratch op). Not kept.
+3. The sink returned to IN through a narrow switch (commit f2c55a7), so that XSA0S carries the
+   copies' current again and its drop keeps them a little under MN1A's density. F moves by -5.6 to
+   +1.8 mV dark and -7.5 to +0.3 mV lit (scratch op), and the gaps are in the table below.
+
+What still moves F is IN itself. IN steps by +4.7 mV at tt, +7.1 at ss_cold, +7.8 at ss_hot, -1.7 at
+ff_cold and +2.1 mV at ff_hot from setting 1 to 0 (scratch op, dark). The booster's gain-cut resistor
+XRA0 carries a DC current between D2A and D2B, which the pair must supply, and that would shift the
+point at which the booster holds IN. XRA1 would do the same on the step from 2 to 3, whose kick is
+unchanged. We have not yet run the scratch deck that holds XRA0 off to confirm this. A gain-cut
+resistor returned to a low-passed copy of D2A would carry no DC current and leave IN where it is, and
+it is the next change to try.
+
+The servo_step bench steps the pins through settings 3, 2, 1, 0, 1, 2 and 3 with no tone, dwells
+250 us at each, and reads the servo's current over the last 20 us of each dwell, once dark and once
+with 0.25 mA of mean. A dwell whose last two 20 us windows differ by more than 0.2 uA fails the
+bench. On the extracted stage of commit f2c55a7 (``signoff sim`` at each corner) it gives, in uA:
+
+=========  ==========  ===========  ==========  ===============================  ==========
+Corner     Dark, 1-0   Dark, worst  Lit, 1-0    Lit, 2-1 (servo's offset only)   Row figure
+=========  ==========  ===========  ==========  ===============================  ==========
+tt         -2.71       2.71         -5.22       -2.24                            5.22
+ss_cold    +1.82       1.82         +0.61       -1.32                            1.82
+ss_hot     -2.53       2.53         -5.99       -3.46                            5.99
+ff_cold    +2.29       2.29         +0.83       -1.90                            2.29
+ff_hot     -1.14       1.14         -9.35       -9.04                            9.35
+=========  ==========  ===========  ==========  ===============================  ==========
+
+No branch on IN switches between settings 1 and 2, so the lit gap there is the servo's
+offset term alone. At ff_hot it reads -9.0 uA, which with 1/Zt(1) - 1/Zt(2) near 1.4 mS gives the
+6.3 mV of lit offset that the op bench shows. The same term makes up -8.2 of the -9.35 uA on the step
+from 1 to 0, so the setting-0 branch itself is within 3 uA at every corner, dark and lit, and the row
+misses in light at tt, ss_hot and ff_hot by the servo's offset.
+
+The same runs give the output offset after each step, OUTP - OUTN with no tone. The table gives the
+largest over the five corners at each time after the step, in mV, with its corner:
+
+========  =============  =============  =============  =============  =============  =============  =============  =============
+Step      Dark, 0.2 us   Dark, 1 us     Dark, 5 us     Dark, 20 us    Lit, 0.2 us    Lit, 1 us      Lit, 5 us      Lit, 20 us
+========  =============  =============  =============  =============  =============  =============  =============  =============
+3 to 2    +3.4 ff_hot    +5.2 ss_hot    +0.9 ss_hot    +0.3 ss_hot    +6.7 ff_hot    +5.1 ff_hot    +6.6 ff_hot    +6.7 ff_hot
+2 to 1    +0.1 ff_hot    +0.1 ff_cold   +0.1 ff_cold   +0.2 ff_cold   +3.2 ff_hot    +4.5 ff_hot    +6.1 ff_hot    +6.5 ff_hot
+1 to 0    -8.4 ff_cold   -4.0 ff_hot    -1.6 ss_hot    -1.8 tt        -9.0 ff_cold   -2.1 ff_cold   +7.1 ff_hot    +6.3 ff_hot
+0 to 1    -2.0 ss_cold   +1.4 ff_hot    +1.2 ss_hot    +0.8 tt        +14.9 ff_hot   +10.1 ff_hot   +7.2 ff_hot    +6.0 ff_hot
+1 to 2    +0.5 ff_cold   +0.5 ff_hot    +0.4 ff_hot    +0.2 ff_hot    +13.3 ff_hot   +8.8 ff_hot    +6.9 ff_hot    +6.6 ff_hot
+2 to 3    -19.5 ss_hot   -6.7 ss_hot    +0.7 ss_cold   -0.3 ss_cold   -12.4 ss_cold  +9.7 ff_hot    +6.7 ff_hot    +6.8 ff_hot
+========  =============  =============  =============  =============  =============  =============  =============  =============
+
+The lit offset at 20 us is the servo's own, 6 to 7 mV at ff_hot. The largest early figures are the
+step from 2 to 3 (the booster's gain switch XRA1) and the steps to and from setting 0 (IN's step,
+below), both of which decay within about 2 us.
+
+@@GAINSTEP@@
+
+**Held plates.** The peaking control's capacitor plates CP1, CP2, CN1 and CN2 were held only by an
+off switch and gate leakage at settings 0 to 2. Each is now tied to its source node XP or XN through
+a 0.5 um by 4 um NMOS gated by SW1, so it sits at XP's level when its switch closes at the step into
+setting 3. The hold is about 0.1 MOhm, which keeps the 25 fF plates out of band at settings 0 to 2.
+
+**Operating point at ss_cold.** A deck whose operating point starts at setting 1 or 2 at ss_cold also
+fails on the schematic stage (scratch deck with the corner's header): ngspice's direct Newton solve
+stops after its default 100 iterations, and the gmin stepping that follows ends with NaN at the bias
+block's vbn and vbp. With ``option itl1=500`` or ``rshunt=1e12`` the same deck converges. The extracted stage of
+commit f2c55a7 converges at all four settings, dark and with 0.25 mA, at all five corners (40 scratch
+op decks with the benches' gear and reltol=1e-4), where the stage of commit 408bbfe failed at settings
+0 to 2 at ss_cold in the same deck. Since the failure comes and goes with incidental changes to a deck,
+its cause is the bias block's convergence, and the bias block is not changed here. Decks with
+ngspice's default options were not run.
+
+**Input range.** The change for G3, more input-device current at settings 0 to 2, was not made. The
+in_1db and eye_g0_full benches came with the merge of main and were not run on this stage, so the
+in_1db_g1 row stands on the pending list with main's figures.
 
 Bias
 ----
