@@ -711,12 +711,46 @@ The lit offset at 20 us is the servo's own, 6 to 7 mV at ff_hot. The largest ear
 step from 2 to 3 (the booster's gain switch XRA1) and the steps to and from setting 0 (IN's step,
 below), both of which decay within about 2 us.
 
-@@GAINSTEP@@
+The gain_step bench on the same stage (``signoff sim`` at each corner, commit f2c55a7) gives, against
+the CI run of 6027279:
+
+=========  ======================  ======================  ===========  ===========
+Corner     Largest offset          Before (6027279)        Settling     Before
+=========  ======================  ======================  ===========  ===========
+tt         9.19 mV, 2 to 3         8.13 mV                 0.1 us       0.1 us
+ss_cold    14.28 mV, 2 to 3        19.56 mV, 0 to 1        0.1 us       2.3 us
+ss_hot     11.39 mV, 2 to 3        10.79 mV                0.1 us       0.8 us
+ff_cold    8.62 mV, 1 to 0         8.98 mV                 0.1 us       0 us
+ff_hot     15.82 mV, 0 to 1        15.37 mV                0.1 us       0 us
+=========  ======================  ======================  ===========  ===========
+
+The steps to and from setting 0 now read at most 6.8 mV at tt and 3.9 mV at ss_cold, where the step
+from 0 to 1 read 19.6 mV. The settling row is met at every corner. The offset row is not: the step
+from 2 to 3 reads 9 to 14 mV at tt, ss_cold and ss_hot, and at ff_hot the servo's lit offset of
+6.3 mV, twice that after a step up, is most of the figure.
+
+With the rework, other figures moved against the CI run of 6027279 (``signoff sim`` of each bench
+at each corner, commit f2c55a7, which also holds main's larger gain-stage replica):
+
+- peaking rose at every setting and corner, by 0.1 to 0.3 dB (setting 0 at ss_cold 0.94 to 1.22 dB,
+  setting 3 at ss_cold 0.91 to 1.09 dB). On the schematic stage the rework moves peaking by -0.08
+  to +0.04 dB (scratch ac at tt, with and without the holds), so the rise comes from the drawn
+  changes, perhaps the holds' tracks on XP and XN at the ends of the peaking row. We have not traced
+  it,
+- compression at setting 0 rose from 0.59 to 0.84 dB at ss_cold and from 0.14 to 0.25 dB at tt. A
+  scratch copy with the gain stage's old replica reads 0.78 dB at ss_cold, so the rest comes from this
+  change, and we have not traced it,
+- the bandwidth of setting 0 fell by about 2% (1714 to 1686 MHz at tt), that of setting 3 rose by
+  0.3%, and the gain range fell by about 0.25 dB (19.39 dB at ss_hot). Zt at setting 3 rose by
+  0.14 to 0.25 dB, which a scratch copy places in the gain stage's replica,
+- noise at setting 3 fell by 1.6 to 2.3 nA (225.6 nA at ss_hot), balance moved by 0.01 dB and
+  0.1 deg at most, and the op bench's booster gain fell by 0.04 to 0.06.
 
 **Held plates.** The peaking control's capacitor plates CP1, CP2, CN1 and CN2 were held only by an
 off switch and gate leakage at settings 0 to 2. Each is now tied to its source node XP or XN through
 a 0.5 um by 4 um NMOS gated by SW1, so it sits at XP's level when its switch closes at the step into
-setting 3. The hold is about 0.1 MOhm, which keeps the 25 fF plates out of band at settings 0 to 2.
+setting 3. At settings 0 to 2 the 25 fF plates then reach XP through the hold's on-resistance, of the
+order of 0.1 MOhm from its size, so they act only below some tens of MHz.
 
 **Operating point at ss_cold.** A deck whose operating point starts at setting 1 or 2 at ss_cold also
 fails on the schematic stage (scratch deck with the corner's header): ngspice's direct Newton solve
