@@ -435,7 +435,7 @@ against 266.2 uA with 0.25 mA of mean (review of commit 408bbfe, G2). A step fro
 then read -17.2 mV, where the gap times setting 1's transimpedance at 1 MHz (728 Ohm) predicts
 17.6 mV. The cause was XRIN0, a resistor whose current follows V(IN), against the antiphase copies,
 whose current follows the short input devices' drain voltage. The setting-0 branch was reworked as
-the next section describes, and the convergence failure at ss_cold is traced there as well.
+the next section describes, which also covers the operating point at ss_cold.
 
 **Attempts on the static offset.** Each was checked in the scratch op at the five corners, dark and
 with 0.25 mA of mean, and neither was committed.
@@ -659,18 +659,21 @@ The sink is XMS0 at L = 1 um, 8.1 times XMNS0. We recorded these attempts:
    read -9.1 mV, though. With no drop across XSA0S the copies ran at MN1A's density, MN1A fell from
    83.4 to 66.7 uA, and F moved by -5.6 mV (scratch op, tt, lit). MN1B's gate filter holds GB, so a
    step of F turns into a current step that decays with the filter's 1 us.
-2. A second output of the same mirror on F, in place of XRF0. F still moved by -6.9 to +1.9 mV, and the F sink kept only 9 mV of margin at ss_hot (scratch op). Not kept.
+2. A second output of the same mirror on F, in place of XRF0. F still moved by -6.9 to +1.9 mV, and the
+   F sink kept only 9 mV of margin at ss_hot (scratch op). Not kept.
 3. The sink returned to IN through a narrow switch (commit f2c55a7), so that XSA0S carries the
    copies' current again and its drop keeps them a little under MN1A's density. F moves by -5.6 to
    +1.8 mV dark and -7.5 to +0.3 mV lit (scratch op), and the gaps are in the table below.
 
-What still moves F is IN itself. IN steps by +4.7 mV at tt, +7.1 at ss_cold, +7.8 at ss_hot, -1.7 at
-ff_cold and +2.1 mV at ff_hot from setting 1 to 0 (scratch op, dark). The booster's gain-cut resistor
-XRA0 carries a DC current between D2A and D2B, which the pair must supply, and that would shift the
-point at which the booster holds IN. XRA1 would do the same on the step from 2 to 3, whose kick is
-unchanged. We have not yet run the scratch deck that holds XRA0 off to confirm this. A gain-cut
-resistor returned to a low-passed copy of D2A would carry no DC current and leave IN where it is, and
-it is the next change to try.
+What still moves F is IN's own step together with MN1A's lower density. IN steps by about +4.7 mV at
+tt, +7.1 at ss_cold, +7.8 at ss_hot, -1.7 at ff_cold and +2.1 mV at ff_hot from setting 1 to 0 (scratch
+op, dark). The booster's gain-cut resistor XRA0 carries a DC current between D2A and D2B, which the
+pair must supply, and that shifts the point at which the booster holds IN. A scratch op at tt with XRA0
+held off leaves IN within 0.03 mV across the step, against 4.65 mV with it, but F then moves by -3.7 mV
+instead of -0.9 mV, since IN's rise had made up part of GA's fall. Both must therefore be cured
+together: a gain-cut resistor returned to a low-passed copy of D2A, which carries no DC current, and
+copies held at MN1A's density. XRA1 may act alike on the step from 2 to 3, whose kick is unchanged, and
+we have not traced it.
 
 The servo_step bench steps the pins through settings 3, 2, 1, 0, 1, 2 and 3 with no tone, dwells
 250 us at each, and reads the servo's current over the last 20 us of each dwell, once dark and once
