@@ -25,7 +25,7 @@ XMPD IBP_TIA1 IBP_TIA1 VDD VDD sg13_lv_pmos w=8u l=0.2u ng=1
 XRTF IBP_TIA1 TG VSS rppd w=0.5u l=96u b=0           ; 50 kOhm with CTF keeps the mirror's noise out of band
 XCTF VDD TG VDD VDD sg13_lv_pmos w=40u l=25u ng=4      ; 11 pF
 XMPT T TG VDD VDD sg13_lv_pmos w=768u l=0.2u ng=96     ; 96 x 20 uA
-XMP2A D2A IN T VDD sg13_lv_pmos w=160u l=0.2u ng=32   ; 10 mS a side at 0.96 mA, the pair's noise under 250 nA
+XMP2A D2A IN T VDD sg13_lv_pmos w=160u l=0.2u ng=32   ; wide, for a quiet pair at 0.96 mA a side
 XMP2B D2B VREF T VDD sg13_lv_pmos w=160u l=0.2u ng=32
 
 * PAIR REFERENCE
@@ -61,7 +61,7 @@ XMFA VSS D2A GA GA sg13_lv_pmos w=64u l=0.13u ng=16
 XMN1B S2DN GB F VSS sg13_lv_nmos w=56u l=0.13u ng=8    ; gm matched to MN1A's through alpha, for balance at setting 3
 XMN1B0 B0 GB0 F VSS sg13_lv_nmos w=168u l=0.13u ng=24    ; three more copies of MN1B at setting 0
 XSB0 S2DN SW3B B0 VDD sg13_lv_pmos w=20u l=0.13u ng=4   ; in the drain, so only its junction is on S2DN
-XMF VDD GA F VSS sg13_lv_nmos w=18u l=0.13u ng=4       ; copies GA onto F with a gain alpha near 0.8
+XMF VDD GA F VSS sg13_lv_nmos w=18u l=0.13u ng=4       ; copies GA onto F with a gain alpha near 0.48
 XRF F VSS VSS rppd w=4u l=4.5u b=0                   ; 290 Ohm, sets MF's current near 0.7 mA
 XRF0 F SF0 VSS rppd w=2u l=8.1u b=0                      ; 1.05 kOhm carries MN1B0's current, so F holds its level
 XSF0 SF0 SW3 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
