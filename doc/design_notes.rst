@@ -746,6 +746,8 @@ at each corner, commit f2c55a7, which also holds main's larger gain-stage replic
 - the bandwidth of setting 0 fell by about 2% (1714 to 1686 MHz at tt), that of setting 3 rose by
   0.3%, and the gain range fell by about 0.25 dB (19.39 dB at ss_hot). Zt at setting 3 rose by
   0.14 to 0.25 dB, which a scratch copy places in the gain stage's replica,
+- the receive bench's smallest step fell from 6.40 to 6.11 dB at tt and from 6.40 to 6.23 dB at
+  ss_cold, and its largest rose by 0.06 to 0.07 dB (7.25 dB at tt),
 - noise at setting 3 fell by 1.6 to 2.3 nA (225.6 nA at ss_hot), balance moved by 0.01 dB and
   0.1 deg at most, and the op bench's booster gain fell by 0.04 to 0.06.
 
@@ -766,8 +768,12 @@ its cause is the bias block's convergence, and the bias block is not changed her
 ngspice's default options were not run.
 
 **Input range.** The change for G3, more input-device current at settings 0 to 2, was not made. The
-in_1db and eye_g0_full benches came with the merge of main and were not run on this stage, so the
-in_1db_g1 row stands on the pending list with main's figures.
+in_1db and eye_g0_full benches came with the merge of main and were run on this stage at ss_cold only
+(``signoff sim``, commit f2c55a7). Setting 0 stays within 1 dB up to the sweep's 1000 uA pp, setting 1
+reads 111.5 uA pp (112.7 on main, against 250), setting 2 122.4 uA pp (129.5 on main, against 120)
+and setting 3 the sweep's 120 uA pp. The eye at setting 0 with 0.5 mA pp of PRBS7 is 83.3%. The
+in_1db_g1 row stays on the pending list with main's reason, and setting 2 now has 2% of margin at
+ss_cold.
 
 Bias
 ----
