@@ -82,13 +82,6 @@ XCGB0 VSS GB0 VSS VSS sg13_lv_nmos w=40u l=10u ng=4
 * OUTPUT LOADS
 XRLP VDD S2DP VSS rppd w=2u l=7.7u b=0                 ; 1 kOhm
 XRLN VDD S2DN VSS rppd w=2u l=7.7u b=0
-* The setting-0 copies draw their current through the loads as well, which took the S2D common mode,
-* the gain stage's input, 0.15 V down and its tail into triode at ss_hot. A switched load on each side
-* carries part of it at setting 0.
-XSCMP LCP SW3B VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XRCMP LCP S2DP VSS rppd w=2u l=7u b=0                  ; 0.9 kOhm with the switch
-XSCMN LCN SW3B VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XRCMN LCN S2DN VSS rppd w=2u l=7u b=0
 
 * GAIN SEGMENTS
 * Switches sit between the two halves of each segment, so their junctions stay off S2DP and S2DN.
@@ -98,9 +91,9 @@ XRG1N G1N S2DN VSS rppd w=2u l=5.6u b=0
 XRG2P S2DP G2P VSS rppd w=2u l=1.9u b=0                 ; 247 Ohm a half, on at settings 0 and 1
 XSW2 G2P SW2B G2N VDD sg13_lv_pmos w=10u l=0.13u ng=2
 XRG2N G2N S2DN VSS rppd w=2u l=1.9u b=0
-XRG3P S2DP G3P VSS rppd w=2u l=2.8u b=0                 ; 364 Ohm a half, on at setting 0
+XRG3P S2DP G3P VSS rppd w=2u l=1.3u b=0                 ; 169 Ohm a half, on at setting 0
 XSW3 G3P SW3B G3N VDD sg13_lv_pmos w=20u l=0.13u ng=4
-XRG3N G3N S2DN VSS rppd w=2u l=2.8u b=0
+XRG3N G3N S2DN VSS rppd w=2u l=1.3u b=0
 
 * PEAKING CONTROL
 * A cross-coupled pair whose sources are held by capacitors gives a negative capacitance across the

@@ -732,18 +732,22 @@ and the follower's output common mode in the gain_block bench falls from 0.30 to
 the buffer sink's margin at ss_hot falling from 91 to 68 mV (``signoff sim`` of op_settings and
 gain_block at the five corners). An 87.5 um replica gave 65 mV at ss_cold but left the sink 60 mV.
 
-The gain stage's tail had 96 to 208 mV of margin at settings 1 to 3, and fell to -10.6 mV at ss_hot
+The gain stage's tail has 96 to 208 mV of margin at settings 1 to 3, and falls to -10.6 mV at ss_hot
 and 40 mV at ff_hot at setting 0, because the three setting-0 copies of each input device pull their
-current through the 1 kOhm loads and lowered the S2D common mode, which is the stage's input common
-mode, from 1.037 to 0.883 V at ss_hot (op_settings at ss_hot and ff_hot, scratch op). The drop is
-the copies' current times RL, so a second load R0 switched in at setting 0 scales it by
-R0 / (R0 + RL). A PMOS switch from VDD on SW3B and 0.9 kOhm to each S2D node (XSCMP, XRCMP and their
-twins) lifted S2D to 0.985 V at ss_hot. R0 also shunts the differential signal at setting 0, which
-took its transimpedance 0.7 dB down, so segment 3 went from 1.3 to 2.8 um a side to give it back
-(52.26 dBOhm at 100 MHz before, 52.53 after, scratch ac at ss_hot on the schematic stage). A switch of
-4 um gave only two thirds of the lift, as its own resistance took part of R0. The tail now keeps
-66 mV or more at every corner and setting (op_settings at the five corners on the extracted stage), and
-the ac bench gives a gain range of 19.47 dB at ss_hot against 19.62 dB before.
+current through the 1 kOhm loads and lower the S2D common mode, which is the stage's input common
+mode, from 1.037 to 0.883 V at ss_hot (op_settings at ss_hot and ff_hot, scratch op). The row stays on
+the pending list. The drop is the copies' current times RL, so a second load R0 switched in at
+setting 0 scales it by R0 / (R0 + RL). One attempt was built and then taken out again:
+
+- A PMOS switch from VDD on SW3B and 0.9 kOhm to each S2D node, with segment 3 lengthened from 1.3 to
+  2.8 um a side to give back the 0.7 dB that R0 took from setting 0's transimpedance. S2D rose to
+  0.985 V at ss_hot and the tail kept 66 mV or more at every corner and setting (op_settings at the five
+  corners). With the setting-0 sink of the next section in place, the higher S2D raised the copies'
+  current by their drain conductance, and the servo's current at setting 0 moved by -28.5 uA dark and
+  -60 uA with 0.25 mA of mean at ff_hot against setting 1 (servo_step at ff_hot, confirmed by scratch
+  op with and without R0: 0.95 and 5.2 uA without it). A larger sink ratio closes the dark gap at a
+  different ratio from the lit one, so the two fixes need a common design: the sink has to follow the
+  copies' drain voltage as well as their density.
 
 Gain steps and input range
 --------------------------

@@ -63,19 +63,15 @@ DEVICES = [
     # output loads and gain segments
     ("RLP",    "rppd", 2.0,   7.7,   1,   2,     "VDD S2DP VSS"),
     ("RLN",    "rppd", 2.0,   7.7,   1,   2,     "VDD S2DN VSS"),
-    ("SCMP",   "pmos", 10.0,  0.13,  2,   1,     "LCP SW3B VDD VDD"),
-    ("RCMP",   "rppd", 2.0,   7.0,   1,   1,     "LCP S2DP VSS"),
-    ("SCMN",   "pmos", 10.0,  0.13,  2,   1,     "LCN SW3B VDD VDD"),
-    ("RCMN",   "rppd", 2.0,   7.0,   1,   1,     "LCN S2DN VSS"),
     ("RG1P",   "rppd", 2.0,   5.6,   1,   1,     "G1P S2DP VSS"),
     ("SW1",    "pmos", 5.0,   0.13,  1,   1,     "G1P SW1B G1N VDD"),
     ("RG1N",   "rppd", 2.0,   5.6,   1,   1,     "G1N S2DN VSS"),
     ("RG2P",   "rppd", 2.0,   1.9,   1,   1,     "G2P S2DP VSS"),
     ("SW2",    "pmos", 10.0,  0.13,  2,   2,     "G2P SW2B G2N VDD"),
     ("RG2N",   "rppd", 2.0,   1.9,   1,   1,     "G2N S2DN VSS"),
-    ("RG3P",   "rppd", 2.0,   2.8,   1,   1,     "G3P S2DP VSS"),
+    ("RG3P",   "rppd", 2.0,   1.3,   1,   1,     "G3P S2DP VSS"),
     ("SW3",    "pmos", 20.0,  0.13,  4,   2,     "G3P SW3B G3N VDD"),
-    ("RG3N",   "rppd", 2.0,   2.8,   1,   1,     "G3N S2DN VSS"),
+    ("RG3N",   "rppd", 2.0,   1.3,   1,   1,     "G3N S2DN VSS"),
     # peaking control
     ("MXP",    "nmos", 4.0,   0.13,  2,   2,     "S2DP S2DN XP VSS"),
     ("MXN",    "nmos", 4.0,   0.13,  2,   2,     "S2DN S2DP XN VSS"),
@@ -122,9 +118,9 @@ SERIES = ("RTF", "RX", "RREF", "RRF", "RGB", "RGB0", "RSA1")
 # - gain segments and their switches: P halves left of the axis, N halves mirrored on the right
 ROWS = [
     ("ptap", "VSS"),
-    ("mos", "SCMP CXP2 CXP1 SW3 SW2 SW1 SW2 SW3 CXN1 CXN2 SCMN SB0"),
+    ("mos", "CXP2 CXP1 SW3 SW2 SW1 SW2 SW3 CXN1 CXN2 SB0"),
     ("ntap", "VDD"),
-    ("res", "DRL RCMP RLP RLN RG3P RG2P RG1P RG1N RG2N RG3N RLN RLP RCMN DRL"),
+    ("res", "DRL RLP RLN RG3P RG2P RG1P RG1N RG2N RG3N RLN RLP DRL"),
     ("ptap", "VSS"),
     ("res_flat", "RXP RXN"),
     ("mos", "HXP2 HXP1 SXP2 SXP1 MXP MXN MXN MXP SXN1 SXN2 HXN1 HXN2"),
