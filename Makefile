@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 SIGNOFF ?= signoff
 CONFIG := signoff/pontia.toml
 BENCHES := ac ac_cpd2p5 ac_lit noise noise_lit compress power receive prbs balance balance_corners stability startup powerup \

@@ -1,4 +1,5 @@
 pontia receiver AC response with a 2.5 pF photodiode
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=2.5p
 .include benches/receiver.inc
 .include benches/pins_static.inc

@@ -1,3 +1,4 @@
+* SPDX-License-Identifier: Apache-2.0
 .control
 set num_threads=1
 * Gray code of settings 0 to 3

@@ -1,4 +1,5 @@
 pontia input stage balance at the maximum setting
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p
 .include benches/receiver.inc
 .include benches/pins_static.inc

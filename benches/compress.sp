@@ -1,4 +1,5 @@
 pontia compression at the minimum setting
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p amplitude=20u
 .include benches/receiver.inc
 .include benches/pins_static.inc

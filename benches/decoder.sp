@@ -1,4 +1,5 @@
 gain decoder bench
+* SPDX-License-Identifier: Apache-2.0
 
 * SUPPLIES
 vdd vdd 0 {vdd}

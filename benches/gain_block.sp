@@ -1,4 +1,5 @@
 gain stage and output buffers, AC, noise, linearity and operating point
+* SPDX-License-Identifier: Apache-2.0
 
 .param cmoff=0.15 ibias=20u amp=0 $ input common mode at vdd-cmoff, 0.08 to 0.25
 

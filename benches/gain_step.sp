@@ -1,4 +1,5 @@
 pontia gain steps with the mean photocurrent present
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p g1from=0 g0from=0 g1to=0 g0to=1
 .include benches/receiver.inc
 

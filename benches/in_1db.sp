@@ -1,4 +1,5 @@
 pontia 1 dB input point of each setting, 100 MHz tone on its mean
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p full=60u
 .include benches/receiver.inc
 .include benches/pins_static.inc

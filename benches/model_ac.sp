@@ -1,4 +1,5 @@
 pontia model at each setting, AC
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p
 Vdd vdd 0 {vdd}
 Nrx vdd 0 in outp outn gain1 gain0 pontia_fit

@@ -1,4 +1,5 @@
 pontia blocks in place in the receiver, for the model's fit
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p
 .include benches/receiver.inc
 .include benches/pins_static.inc

@@ -1,4 +1,5 @@
 pontia gain stage and buffers, DC transfer for the model's swing limit
+* SPDX-License-Identifier: Apache-2.0
 * The input common mode is the input stage's, from the receiver's operating point.
 .param stage_cm=0.9
 

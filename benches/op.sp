@@ -1,4 +1,5 @@
 pontia operating point, saturation margins and input stage signals
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p
 Ipd pd 0 dc 0 ac 1
 

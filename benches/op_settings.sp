@@ -1,4 +1,5 @@
 pontia operating point at every setting, dark and with 0.25 mA of mean photocurrent
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p photocurrent=0
 .include benches/receiver.inc
 .include benches/pins_static.inc

@@ -1,3 +1,4 @@
+* SPDX-License-Identifier: Apache-2.0
 * GAIN PINS
 .param g1=1 g0=0
 Vg1 g1s 0 {g1*vdd}

@@ -1,4 +1,5 @@
 pontia supply power, idle and with a mean photocurrent
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p photocurrent=0
 .include benches/receiver.inc
 .include benches/pins_static.inc

@@ -1,4 +1,5 @@
 pontia power-up of the whole receiver from 0 V
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p sg_charge=0
 .include benches/receiver.inc
 .include benches/pins_static.inc

@@ -1,4 +1,5 @@
 pontia eye of a 1.25 Gb/s PRBS7 at the maximum setting
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p
 .include benches/receiver.inc
 .include benches/pins_static.inc

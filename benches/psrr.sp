@@ -1,4 +1,5 @@
 pontia supply rejection at the maximum setting, dark
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p
 
 * RECEIVER UNDER TEST

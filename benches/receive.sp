@@ -1,4 +1,5 @@
 pontia gain settings stepped through the decoder
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p
 .include benches/receiver.inc
 

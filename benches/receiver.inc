@@ -1,3 +1,4 @@
+* SPDX-License-Identifier: Apache-2.0
 * RECEIVER UNDER TEST
 .include cells/pontia_rx.spice
 * The supply ramps from supply_start, which only the power-up bench moves off VDD.

@@ -1,4 +1,5 @@
 pontia servo current and output offset through the gain settings, no tone
+* SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p photocurrent=0 dwell=250u
 .include benches/receiver.inc
 Ipd pd 0 dc {photocurrent}

@@ -1,4 +1,5 @@
 bias start-up from a supply ramp of 10 ns and of 100 us
+* SPDX-License-Identifier: Apache-2.0
 
 .param tramp=10n
 

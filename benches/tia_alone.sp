@@ -1,4 +1,5 @@
 tia_input alone: S2D transimpedance at 100 MHz, setting 3
+* SPDX-License-Identifier: Apache-2.0
 Vdd vdd 0 {vdd}
 xdut vdd 0 in s2dp s2dn sw1b sw1 sw2b sw3b sw3 ibp tia_input
 

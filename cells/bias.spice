@@ -1,3 +1,4 @@
+* SPDX-License-Identifier: Apache-2.0
 .subckt bias VDD VSS IBP_TIA1 IBP_TIA2 IBN_GAIN1 IBN_GAIN2 IBN_BUFP IBN_BUFN
 
 * BETA MULTIPLIER

@@ -1,3 +1,4 @@
+* SPDX-License-Identifier: Apache-2.0
 .subckt dc_servo VDD VSS IN OUTP OUTN IBP
 
 * BIAS

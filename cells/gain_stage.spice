@@ -1,3 +1,4 @@
+* SPDX-License-Identifier: Apache-2.0
 .subckt gain_stage VDD VSS INP INN OUTP OUTN IBN1 IBN2
 * PAIR, LOADS AND PMOS SOURCES
 xmb1 IBN1 IBN1 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2        ; 5 uA/um reference density

@@ -1,3 +1,4 @@
+* SPDX-License-Identifier: Apache-2.0
 .subckt out_buffer VDD VSS IN OUT IBN
 xmf VDD IN OUT VSS sg13_lv_nmos w=22u l=0.2u ng=10          ; 15 fF input, inside the 20 fF budget
 

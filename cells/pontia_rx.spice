@@ -1,3 +1,4 @@
+* SPDX-License-Identifier: Apache-2.0
 .subckt pontia_rx VDD VSS IN OUTP OUTN GAIN1 GAIN0
 xbias VDD VSS IBP_TIA1 IBP_TIA2 IBN_GAIN1 IBN_GAIN2 IBN_BUFP IBN_BUFN bias
 xdec VDD VSS GAIN1 GAIN0 SW1 SW1B SW2 SW2B SW3 SW3B gain_decoder

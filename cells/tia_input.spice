@@ -1,3 +1,4 @@
+* SPDX-License-Identifier: Apache-2.0
 .subckt tia_input VDD VSS IN S2DP S2DN SW1B SW1 SW2B SW3B SW3 IBP_TIA1
 * INPUT SINK AND COMMON-GATE DEVICE
 XRIN IN VSS VSS rppd w=2u l=26.4u b=0                ; 3.43 kOhm

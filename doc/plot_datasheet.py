@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # Draws the datasheet's plots from a named signoff run. From the project root, after the run:
 #   python3 doc/plot_datasheet.py --run build/signoff/pontia --commit HASH
 import argparse

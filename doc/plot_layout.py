@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # Run from the project root after make layout:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/plot_layout.py
 import os

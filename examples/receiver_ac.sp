@@ -1,4 +1,5 @@
 pontia receiver transimpedance at 100 MHz, setting 3
+* SPDX-License-Identifier: Apache-2.0
 
 * KIT MODELS
 * ngspice expands $PDK_ROOT in these paths. Without it, write the kit's folder in its place.

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 export DESIGN_NAME = gain_decoder
 export DESIGN_NICKNAME = gain_decoder
 export PLATFORM = ihp-sg13g2

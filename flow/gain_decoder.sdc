@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 current_design gain_decoder
 
 # VIRTUAL CLOCK

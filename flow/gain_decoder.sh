@@ -1,4 +1,5 @@
 #!/bin/sh
+# SPDX-License-Identifier: Apache-2.0
 set -eu
 
 project=$(cd "$(dirname "$0")/.." && pwd)

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Behavioural model of the pontia receiver, fitted to the transistors' block responses.
 `include "disciplines.vams"
 `include "constants.vams"

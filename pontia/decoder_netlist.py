@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Writes cells/gain_decoder.spice from the OpenROAD flow's routed netlist of rtl/gain_decoder.sv.
 
 The pin pull-downs stay analog devices, and each routed net gets its extracted capacitance as a wire load.

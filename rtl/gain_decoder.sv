@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Gray-coded gain pins to the switch controls of the input stage.
 module gain_decoder (
   input  logic GAIN1,

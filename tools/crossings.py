@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # Generates doc/crossings.rst from the runs that `make crossings` leaves in build/crossings.
 # Every figure and verdict is copied from signoff's own tables and summary lines, none is judged here.
 import argparse
