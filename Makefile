@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/pontia.toml
 BENCHES := ac ac_cpd2p5 ac_lit noise noise_lit compress power receive prbs balance balance_corners stability startup powerup \
-           op op_settings in_1db eye_g0_full decoder gain_block gain_step model
+           op op_settings in_1db eye_g0_full psrr servo_step decoder gain_block gain_step model
 
 .PHONY: test unit signoff typical decoder crossings layout flow clean
 
