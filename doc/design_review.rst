@@ -218,3 +218,76 @@ replaced at the same time, so C1 and C2 were checked again on the new servo.
      - Minor
      - No change. It is within the balance rows' margin at 0.25 mA.
      - Not covered by a row.
+
+Review of the corners and the drawn input stage
+-----------------------------------------------
+
+The receiver with its input stage drawn and extracted (commit 408bbfe) was read by one reviewer who had
+no part in it, who confirmed each case with scratch decks on the extracted stage, one bench at one
+corner at a time. A separate study ran scratch transients of an automatic gain loop on the schematic.
+Each case below now has a row at every corner. Where the row is still missed it stands on the pending
+list with its figure, and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1. Noise at setting 3 rose to 365 nA at tt with 40 uA of mean photocurrent and to 471 nA at
+       ss_hot with 100 uA, because the servo's references reached IN through an unfiltered coarse
+       mirror.
+     - Serious
+     - Every reference that sets the servo's current in light is filtered inside the servo, the coarse
+       source is a long device with a filtered gate, and an overflow source takes the mean beyond
+       0.25 mA. The lit low corner at setting 3 is still above its limit and stays open.
+     - ``noise_lit`` row (100 uA of mean, every corner) and the datasheet's curve of noise against the
+       mean; ``ac_lit`` and ``stability`` rows.
+   * - G2. The output offset after a step to or from setting 0 was a static current gap: XRIN0's
+       current follows V(IN)/R while the copies follow MN1A's density.
+     - Serious
+     - XRIN0 is replaced by a sink mirrored from the pair reference and switched at setting 0, and the
+       peaking control's plates are held at every setting. The gap in light and the offset after a step
+       remain open, set mostly by the servo's own offset in light and by the booster's gain-cut
+       resistors.
+     - ``servo_step_gap``, ``gain_step_offset`` and ``gain_step_settle`` rows, every corner.
+   * - G3. Each setting's input range was set by the input devices' bias, and no row watched it.
+     - Serious
+     - Rows now give each setting's 1 dB input point, and setting 0 passes 0.5 mA pp data. Setting 1
+       misses its range at every corner and stays open.
+     - ``in_1db_g0`` to ``in_1db_g3`` and ``eye_g0_full`` rows, every corner.
+   * - G4. The servo, not a gain loop, sets how fast the receiver settles after the light changes.
+     - Serious
+     - No change to the receiver. It is a rule for the gain loop, whose rows come with that loop.
+     - Not covered by a row yet.
+   * - G5. The differential output carried 2.5 times the supply's ripple.
+     - Serious
+     - VREF's filter returns to VSS, the servo's coarse and overflow sources sit in a well held quiet
+       against VSS, and the regulation pair's bulks sit on its tail node in a well of their own. The
+       rejection rose from -8.9 to about 20 dB up to 100 MHz and from -18.4 to about 0 dB in the band,
+       and both rows stay open at some corners.
+     - ``psrr_g3`` and ``psrr_g3_band`` rows, every corner.
+   * - Minor: a deck that started at setting 0 at ss_cold on the extracted stage found no operating
+       point.
+     - Minor
+     - The reworked stage converges at every setting, dark and lit, at the five corners.
+     - ``op_settings`` bench, whose operating points start at each setting and fail when one is not
+       found; a test starts the example deck at each setting at tt and ss_cold.
+   * - Minor: the gain stage's PMOS sources had 30 to 36 mV of margin at ss_cold, and its tail fell to
+       96 mV at setting 0.
+     - Minor
+     - The common-mode replica is longer, so the sources keep 55 mV. The tail at setting 0 stays open:
+       a switched load that lifted it was tried and taken out.
+     - ``gain_source_margin`` and ``gain_tail_margin`` rows, every setting, dark and lit.
+   * - Minor: the peaking control's capacitor plates floated at settings 0 to 2.
+     - Minor
+     - Each plate is held to its source node by a small switch on SW1.
+     - ``gain_step`` rows.
+   * - Minor: documents disagreed with the runs, there was no licence, and the input stage's main
+       devices had no reasons beside them.
+     - Minor
+     - Fixed. The results are written from one run by their generator, which counts only the worst
+       corner's samples. The licence is Apache-2.0.
+     - ``tests/test_results.py``.
