@@ -13,43 +13,6 @@ XSIN0 S0 SW3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMN1A0 S2DP GA A0S VSS sg13_lv_nmos w=15u l=0.13u ng=6   ; three more copies of MN1A
 XSA0S A0S SW3 IN VSS sg13_lv_nmos w=20u l=0.13u ng=4    ; in the source, so S2DP and GA see no switch
 
-* SETTING 1 CURRENT
-* Setting 1 swings the input devices by 125 uA either way, more than their standing current, and
-* MN1B's square law then grows the fundamental. Two more copies of MN1A, MN1B and MF are switched in
-* at setting 1 only, each at its own density, with IN and F sinks for their current.
-XGP1 NOR1 SW2B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1     ; SEL1 = SW2 and not SW3, setting 1 only
-XGP2 SEL1 SW3 NOR1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XGN1 SEL1 SW2B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XGN2 SEL1 SW3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XIP1 SEL1B SEL1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XIN1 SEL1B SEL1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XRIN1 IN SI1 VSS rppd w=2u l=19.2u b=0                 ; 2.5 kOhm, the current of MN1B1
-XSIN1 SI1 SEL1 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2
-XMN1A1 S2DP GA A1S VSS sg13_lv_nmos w=10u l=0.13u ng=4   ; two more copies of MN1A
-XSA1S A1S SEL1 IN VSS sg13_lv_nmos w=14u l=0.13u ng=4
-XMN1B1 B1 GB1 F VSS sg13_lv_nmos w=112u l=0.13u ng=16   ; two more copies of MN1B
-XSB1 S2DN SEL1B B1 VDD sg13_lv_pmos w=14u l=0.13u ng=4
-XRGB1 DREP GB1 VSS rppd w=0.5u l=385u b=0            ; 200 kOhm, a filter of its own as at setting 0
-XCGB1 VSS GB1 VSS VSS sg13_lv_nmos w=40u l=10u ng=4
-* MN1B's copies load F, which took the antiphase current and setting 1's gain 0.5 dB down. A copy of
-* MF keeps F's drive in step with its load.
-XMF1 DMF1 GA F VSS sg13_lv_nmos w=18u l=0.13u ng=4
-XSMF1 DMF1 SEL1B VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
-XRF1 F SF1 VSS rppd w=4u l=3.6u b=0                      ; with its switch, MF1's and MN1B1's current
-XSF1 SF1 SEL1 VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
-* The copies' current pulls the S2D common mode down. It is fed back from VDD into segment 2 next
-* to its switch, where the differential swing is small, so setting 1's gain hardly moves.
-XSC1P L1P SEL1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-XRC1P L1P G2P VSS rppd w=1u l=4.2u b=0                   ; 1.1 kOhm
-XSC1N L1N SEL1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-XRC1N L1N G2N VSS rppd w=1u l=4.2u b=0
-* Three times gm1 raised the regulation loop's crossing to 1.06 GHz and left 42 degrees at ss_cold.
-* A second 4 kOhm cut at setting 1, slowed like XSA1's, brings its loop gain under setting 0's.
-XRAS1 D2A AS1 VSS rppd w=1u l=15.4u b=0                    ; 4 kOhm more at setting 1
-XSAS1 AS1 SAS1G D2B VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XRSAS1 SEL1 SAS1G VSS rppd w=0.5u l=192u b=0               ; 100 kOhm
-XCSAS1 VSS SAS1G VSS VSS sg13_lv_nmos w=14u l=14u ng=2     ; 3 pF
-
 * REGULATION PAIR
 XMPD IBP_TIA1 IBP_TIA1 VDD VDD sg13_lv_pmos w=8u l=0.2u ng=1
 XRTF IBP_TIA1 TG VSS rppd w=0.5u l=96u b=0           ; 50 kOhm with CTF keeps the mirror's noise out of band

@@ -763,14 +763,14 @@ tt, ss_cold, ss_hot and ff_cold. With the injector the currents settle within 1.
 Input range
 -----------
 
-Setting 1 must pass 250 uA pp, twice setting 2's range, with the same input devices. On this
-branch's extracted stage it read 106.1 uA pp at ss_cold and 171.3 at tt (``signoff sim`` of in_1db,
-commit d5b4f31), because its fundamental grows with the tone instead of falling.
+Setting 1 must pass 250 uA pp, twice setting 2's range, with the same input devices. On the extracted
+stage it read 106.1 uA pp at ss_cold (``signoff sim`` of in_1db, commit d5b4f31) and 171.3 at tt
+(commit bd8832f), because its fundamental grows with the tone instead of falling.
 
 **Mechanism.** MN1A's current is held by IN's node equation, so it carries the photocurrent exactly,
 I0 (1 + x) with x = i / I0. Its gate then moves by Vov (sqrt(1 + x) - 1), and MF hands that to F,
 where MN1B turns it back into current through its own square law. With MN1B's overdrive set for
-balance, its current is
+balance, its current is::
 
     IB = I0 (2 - sqrt(1 + x))^2 = I0 (1 - x + x^2/2 - x^3/4 + ...)
 
@@ -779,40 +779,36 @@ a tone of peak X I0. Summed in full, the growth reaches 0.22 dB at X = 0.5, 0.58
 X = 0.9. Past X = 1 MN1A is cut off on one half-cycle, IN leaves regulation, and the booster drives GA
 down further, so MN1B's current runs away until D2A reaches its floor and the output compresses.
 
-The scratch copy of the in_1db deck at ss_cold (schematic stage with current probes, setting 1 only)
-agrees: MN1A carries 55 uA, the tone of 62.5 uA pp (X = 0.57) grows by 0.28 dB against 0.29 from the
+A scratch copy of the in_1db deck at ss_cold (schematic stage with current probes, setting 1 only)
+agrees. MN1A carries 55 uA, and a tone of 62.5 uA pp (X = 0.57) grows by 0.28 dB against 0.29 from the
 expression, 99 uA pp (X = 0.90) by 0.79 dB against 0.98. At 125 uA pp MN1A swings from 2 to 116 uA and
-MN1B from 17 to 205 uA, GA swings from 777 to 972 mV, and IN leaves 268 mV by 17 mV. T and D2B move
-by 3 mV or less, so the booster's tail and mirror do not set the point.
-Setting 2 has the same mechanism at half the tone, X = 1.1 at its 120 uA pp limit at ss_cold, and reads
-113.5 uA pp there on this branch (115.0 on the scratch schematic), just short. Setting 1 at 250 uA pp
-needs X = 2.3. Its 1 dB point therefore needs the input devices' current raised by the ratio of X,
-to X = 0.76 at ss_cold with three times I0.
+MN1B from 17 to 205 uA, GA from 777 to 972 mV, and IN leaves 268 mV by up to 17 mV. T and D2B move by
+3 mV or less, so the booster's tail and mirror do not set the point. Setting 2 has the same mechanism
+at half the tone, X = 1.1 at its 120 uA pp limit at ss_cold, and reads 113.5 uA pp there (115.0 on the
+scratch schematic). Setting 1 at 250 uA pp needs X = 2.3, so its input devices need about three times
+their current, which gives X = 0.76 at ss_cold.
 
-**The fix.** At setting 1 only, two more copies of MN1A (XMN1A1, switched at its source as at
-setting 0), two more of MN1B (XMN1B1, switched at its drain, with its own gate filter) and one of MF
-(XMF1) are switched in, with an IN sink (XRIN1) for MN1B1's current and an F sink (XRF1) for MF1's
-and MN1B1's. A NOR of SW2B and SW3 and an inverter in the cell give the select SEL1 and SEL1B,
-because the cell has no SW2 port. Three side effects needed their own devices:
+**Copies at setting 1.** We switched in two more copies of MN1A (source switch, as at setting 0) and
+of MN1B (drain switch, own gate filter) at setting 1 only, with an IN sink for MN1B's copies and an F
+sink. A NOR of SW2B and SW3 and an inverter in the cell gave the select, because the cell has no SW2
+port. Three side effects needed devices of their own:
 
-- MN1B1 loads F, which lowers the gain from GA to F from 0.48 to 0.38 and took setting 1's
-  transimpedance 0.51 dB down. MF1 keeps F's drive in step with its load.
-- The copies' current lowered the S2D common mode by 93 mV at ss_cold, which would take the gain
-  stage's tail into triode at ss_hot. XRC1P and XRC1N feed current from VDD into segment 2 beside
-  its switch, where the differential swing is small. A feed straight onto S2D would shunt the
-  signal as the setting-0 loads do.
-- Three times gm1 raised the regulation loop's crossing at setting 1 to 1.06 GHz with 41.8 degrees of
-  margin (stability at ss_cold, schematic). A second 4 kOhm cut (XRAS1), slowed like XSA1, brings
-  the loop gain under setting 0's.
+- MN1B's copies load F, which lowered the gain from GA to F from 0.48 to 0.38 and took setting 1's
+  transimpedance 0.51 dB down. A copy of MF with its own F sink restored it.
+- The copies' current lowered the S2D common mode by 93 mV at ss_cold, enough to take the gain stage's
+  tail into triode at ss_hot. A 1.1 kOhm feed from VDD into each side of segment 2, beside its switch,
+  carried part of it. A feed straight onto S2D would shunt the signal as the setting-0 loads do.
+- Three times gm1 raised the regulation loop's crossing at setting 1 to 1.06 GHz with 41.8 degrees
+  (stability at ss_cold, schematic). A second 4 kOhm booster cut at setting 1, slowed like XSA1,
+  gave 54.5 degrees at 980 MHz.
 
-Each attempt is in the table below, all from the scratch in_1db deck at setting 1 on the schematic
-stage, ss_cold unless noted. The gain is the small-signal transimpedance at 100 MHz against
-57.43 dBOhm before (57.38 at tt).
+The attempts below are from the scratch in_1db deck at setting 1 on the schematic stage, ss_cold
+unless noted. The gain is the small-signal transimpedance at 100 MHz against 57.43 dBOhm before.
 
 =====================================================  ============  ==========  ===============
 Attempt                                                1 dB point    Gain        S2D common mode
 =====================================================  ============  ==========  ===============
-None (this branch)                                     106.9 uA pp   0           1.048 V
+None (commit d5b4f31)                                  106.9 uA pp   0           1.048 V
 One more copy of MN1A and MN1B                         234.7 uA pp   -0.29 dB    not probed
 Two more copies of each                                above 500     -0.51 dB    0.957 V
 Two copies, feed into segment 2                        above 500     -0.90 dB    1.011 V
@@ -821,10 +817,33 @@ Two copies of each, one of MF, feed                    above 500     -0.05 dB   
 The same at tt                                         above 500     -0.02 dB
 =====================================================  ============  ==========  ===============
 
-"Above 500" means no window of the bench, which goes up to 500 uA pp, was 1 dB off. The last
-attempt grew by 0.34 dB at 250 uA pp and by at most 0.94 dB (at 397 uA pp). With XRIN1 at 2.4 kOhm
-the servo's dark current at setting 1 was 22.6 uA against 18.6 uA at setting 2 (scratch op at
-ss_cold). At 2.5 kOhm the two differ by less than 1 uA.
+"Above 500" means that no window of the bench, which goes up to 500 uA pp, was 1 dB off. The last
+attempt grew by 0.34 dB at 250 uA pp and by at most 0.94 dB (at 397 uA pp). With the IN sink at
+2.5 kOhm the servo's current at settings 1 and 2 differed by 0.4 uA dark and 0.8 uA with 250 uA of
+mean (scratch op at ss_cold, schematic).
+
+On the extracted stage (commit 456f92a) setting 1 then held within 1 dB up to 500 uA pp at all five
+corners, but setting 3 lost bandwidth to the switched-off copies, and the change was withdrawn.
+
+==========================================  ========  =====================  =====================
+Figure (extracted stage)                    Corner    Commit d5b4f31         Commit 456f92a
+==========================================  ========  =====================  =====================
+in_1db, setting 1                           all five  106.1 at ss_cold       above 500
+in_1db, setting 2                           ss_cold   113.5 uA pp            114.3 uA pp
+receive, steps                              ff_cold   6.19 to 7.31 dB        6.56 to 6.79 dB
+op_settings, tail margin at setting 1       ss_hot    110.4 mV               72.6 mV
+stability, regulation at setting 1          ss_cold   62.6 deg, 556 MHz      50.6 deg, 872 MHz
+stability, regulation at setting 3          ss_cold   49.6 deg, 599 MHz      48.1 deg, 555 MHz
+ac, setting 1                               ss_cold   920 MHz, 0.40 dB       1291 MHz, 1.14 dB
+ac, setting 3                               ss_cold   797.5 MHz, 0.61 dB     711 MHz, 0.63 dB
+ac, setting 3                               ss_hot    735.6 MHz, 0.17 dB     651 MHz, 0.19 dB
+ac, setting 3                               tt        not run                784 MHz, 0.26 dB
+==========================================  ========  =====================  =====================
+
+A second placement, with the copies inside the rows of MN1A and MN1B and the select gate at the top
+of the cell, gave 695 MHz at ss_cold and 633 MHz at ss_hot, so the loss is not the trunks' length
+between the rows. The switched-off copies still hang junction and gate capacitance on IN, GA, F,
+S2DP and S2DN. Which of them costs most was not measured. The row stays pending.
 
 Decoder
 -------

@@ -17,33 +17,6 @@ DEVICES = [
     ("SIN0",   "nmos", 10.0,  0.13,  2,   1,     "S0 SW3 VSS VSS"),
     ("MN1A0",  "nmos", 15.0,  0.13,  6,   1,     "S2DP GA A0S VSS"),
     ("SA0S",   "nmos", 20.0,  0.13,  4,   1,     "A0S SW3 IN VSS"),
-    # setting-1 copies and their select gate
-    ("RIN1",   "rppd", 2.0,   19.2,  1,   1,     "IN SI1 VSS"),
-    ("SIN1",   "nmos", 7.0,   0.13,  2,   1,     "SI1 SEL1 VSS VSS"),
-    ("MN1A1",  "nmos", 10.0,  0.13,  4,   1,     "S2DP GA A1S VSS"),
-    ("SA1S",   "nmos", 14.0,  0.13,  4,   1,     "A1S SEL1 IN VSS"),
-    ("MN1B1",  "nmos", 112.0, 0.13,  16,  2,     "B1 GB1 F VSS"),
-    ("SB1",    "pmos", 14.0,  0.13,  4,   1,     "S2DN SEL1B B1 VDD"),
-    ("RGB1",   "rppd", 0.5,   385.0, 1,   11,    "DREP GB1 VSS"),
-    ("CGB1",   "nmos", 40.0,  10.0,  4,   4,     "VSS GB1 VSS VSS"),
-    ("MF1",    "nmos", 18.0,  0.13,  4,   2,     "DMF1 GA F VSS"),
-    ("SMF1",   "pmos", 40.0,  0.13,  8,   2,     "DMF1 SEL1B VDD VDD"),
-    ("RF1",    "rppd", 4.0,   3.6,   1,   1,     "F SF1 VSS"),
-    ("SF1",    "nmos", 40.0,  0.13,  8,   2,     "SF1 SEL1 VSS VSS"),
-    ("SC1P",   "pmos", 4.0,   0.13,  1,   1,     "L1P SEL1B VDD VDD"),
-    ("RC1P",   "rppd", 1.0,   4.2,   1,   1,     "L1P G2P VSS"),
-    ("SC1N",   "pmos", 4.0,   0.13,  1,   1,     "L1N SEL1B VDD VDD"),
-    ("RC1N",   "rppd", 1.0,   4.2,   1,   1,     "L1N G2N VSS"),
-    ("RAS1",   "rppd", 1.0,   15.4,  1,   1,     "D2A AS1 VSS"),
-    ("SAS1",   "nmos", 4.0,   0.13,  1,   1,     "AS1 SAS1G D2B VSS"),
-    ("RSAS1",  "rppd", 0.5,   192.0, 1,   6,     "SEL1 SAS1G VSS"),
-    ("CSAS1",  "nmos", 14.0,  14.0,  2,   2,     "VSS SAS1G VSS VSS"),
-    ("GP1",    "pmos", 2.0,   0.13,  1,   1,     "NOR1 SW2B VDD VDD"),
-    ("GP2",    "pmos", 2.0,   0.13,  1,   1,     "SEL1 SW3 NOR1 VDD"),
-    ("GN1",    "nmos", 1.0,   0.13,  1,   1,     "SEL1 SW2B VSS VSS"),
-    ("GN2",    "nmos", 1.0,   0.13,  1,   1,     "SEL1 SW3 VSS VSS"),
-    ("IP1",    "pmos", 2.0,   0.13,  1,   1,     "SEL1B SEL1 VDD VDD"),
-    ("IN1",    "nmos", 1.0,   0.13,  1,   1,     "SEL1B SEL1 VSS VSS"),
     # regulation pair, its tail and the tail's mirror
     ("MPD",    "pmos", 8.0,   0.2,   1,   1,     "IBP_TIA1 IBP_TIA1 VDD VDD"),
     ("RTF",    "rppd", 0.5,   96.0,  1,   3,     "IBP_TIA1 TG VSS"),
@@ -122,7 +95,7 @@ DEVICES = [
 
 # Long bars are cut into a chain of shorter ones, so that the rows stay low. Each cut adds two
 # contact heads of 70 Ohm at 0.5 um, under 1% of these values.
-SERIES = ("RTF", "RX", "RREF", "RRF", "RGB", "RGB0", "RSA1", "RGB1", "RSAS1")
+SERIES = ("RTF", "RX", "RREF", "RRF", "RGB", "RGB0", "RSA1")
 
 # FLOOR PLAN
 # Rows from the bottom up, each centred on x = 0; a name takes one of its device's units, and a
@@ -144,9 +117,6 @@ ROWS = [
     ("ptap", "VSS"),
     ("mos", "SCMP CXP2 CXP1 SW3 SW2 SW1 SW2 SW3 CXN1 CXN2 SCMN SB0"),
     ("ntap", "VDD"),
-    ("mos", "SC1P GP1 GP2 IP1 SB1 SMF1 SMF1 SC1N"),
-    ("ntap", "VDD"),
-    ("res", "RC1P RC1N"),
     ("res", "DRL RCMP RLP RLN RG3P RG2P RG1P RG1N RG2N RG3N RLN RLP RCMN DRL"),
     ("ptap", "VSS"),
     ("res_flat", "RXP RXN"),
@@ -155,11 +125,6 @@ ROWS = [
     ("mos", "SF0 DCORE MN1B0 MN1B0 MN1B MRB MN1B MN1B0 MN1B0 DCORE"),
     ("ptap", "VSS"),
     ("mos", "SA0S MN1A0 MF MN1A MF SIN0"),
-    ("ptap", "VSS"),
-    ("mos", "SF1 MN1B1 MF1 MN1A1 MF1 MN1B1 SA1S"),
-    ("ptap", "VSS"),
-    ("mos", "GN1 GN2 IN1 SIN1 SAS1 SF1"),
-    ("res", "RF1 RIN1"),
     ("res_flat", "RF0 RF RIN RIN0"),
     ("ntap", "VDD"),
     ("mos", "DPAIR MP2A MP2B MP2B MP2A MP2A MP2B MP2B MP2A DPAIR"),
@@ -169,7 +134,7 @@ ROWS = [
     ("ntap", "GA"),
     ("ptap", "VSS"),
     ("mos", "SA1 DLOAD MLA MLB MLB MLA DLOAD SA0"),
-    ("res", "RA1 RA0 RAS1"),
+    ("res", "RA1 RA0"),
     ("ptap", "VSS"),
     ("mos", "MPT MPT MPFS MPD MPFS MPT MPT", "flip"),
     ("ntap", "VDD"),
@@ -198,14 +163,6 @@ ROWS = [
     ("res", "RSA1 " * 6),
     ("ptap", "VSS"),
     ("mos", "CSA1 CSA1"),
-    ("ptap", "VSS"),
-    ("res", "RGB1 " * 11),
-    ("ptap", "VSS"),
-    ("mos", "CGB1 CGB1 CGB1 CGB1"),
-    ("ptap", "VSS"),
-    ("res", "RSAS1 " * 6),
-    ("ptap", "VSS"),
-    ("mos", "CSAS1 CSAS1"),
     ("ptap", "VSS"),
 ]
 
