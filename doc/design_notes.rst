@@ -843,7 +843,9 @@ ac, setting 3                               tt        not run                784
 A second placement, with the copies inside the rows of MN1A and MN1B and the select gate at the top
 of the cell, gave 695 MHz at ss_cold and 633 MHz at ss_hot, so the loss is not the trunks' length
 between the rows. The switched-off copies still hang junction and gate capacitance on IN, GA, F,
-S2DP and S2DN. Which of them costs most was not measured. The row stays pending.
+S2DP and S2DN. On the schematic stage at ss_hot the copies cost setting 3 only 906 to 873 MHz (ac,
+cell file of commit 456f92a against d5b4f31), so about two thirds of the extracted loss come from the
+drawn devices and their wiring. Which net costs most was not measured. The row stays pending.
 
 Decoder
 -------
