@@ -14,7 +14,7 @@ reset
 save outp outn
 
 * The prbs bench's step, 32 points on a bit
-tran 25p 206n
+tran 50p 206n
 let diff = v(outp) - v(outn)
 wrdata eye_g0_full.txt diff
 .endc

@@ -44,8 +44,8 @@ while setting < 4
   reset
   save outp outn size
 
-  * A step of at most 100 ps puts 100 points on a period of the tone.
-  tran 100p 440n
+  * A step of at most 200 ps puts 50 points on a period of the tone.
+  tran 200p 440n
   let diff = v(outp) - v(outn)
   let drive = v(size)
   wrdata in_1db_g$&setting diff drive

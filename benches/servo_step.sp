@@ -27,7 +27,7 @@ while run < 2
   save outp outn @n.xrx.xservo.xmpf.nsg13_lv_pmos[ids] @n.xrx.xservo.xmpc.nsg13_lv_pmos[ids]
   + @n.xrx.xservo.xmpe.nsg13_lv_pmos[ids] @n.xrx.xservo.xmk.nsg13_lv_nmos[ids]
   * No tone, so the step is bounded only for the offset's first microseconds after each edge.
-  tran 20n 1750u 0 200n
+  tran 20n 1750u 0 500n
   let servo_ua = (@n.xrx.xservo.xmpf.nsg13_lv_pmos[ids] + @n.xrx.xservo.xmpc.nsg13_lv_pmos[ids]
   + + @n.xrx.xservo.xmpe.nsg13_lv_pmos[ids] - @n.xrx.xservo.xmk.nsg13_lv_nmos[ids])*1e6
   let offset_mv = (v(outp) - v(outn))*1e3

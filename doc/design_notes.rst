@@ -1826,6 +1826,15 @@ both). Scaled by each bench's ratio of after to before here (the power-up bench'
 33.33 us at 20 ns, 33.32 us at 30 ns, 33.36 us at 40 ns and 33.90 us at 50 ns. We took 30 ns, which
 also gave the 20 ns settle times within 0.1% at tt and ff_hot, where 40 ns moved ff_hot by 0.6%.
 
+**Three of the new benches take a coarser step.** The CI run of 6ca8ae0 took 1,763 s for the receiver's
+rows against about 1,250 s before the benches of light, gain steps, supply and input range were added,
+because in_1db, servo_step and eye_g0_full brought about 3,000 s of simulation. Their largest steps went
+from 100 to 200 ps (in_1db), 200 to 500 ns (servo_step, which has no tone) and 25 to 50 ps (eye_g0_full).
+``signoff sim`` of the three at ss_cold after the change gave 105.69, 112.99 and 897.2 uA pp for
+settings 1, 2 and 0 against 105.66, 112.93 and 898.1 in the CI run, an eye of 83.10% against 82.89%
+and a servo step gap of 1.741 uA against 1.703 uA. Alone on the machine they took 142, 102 and 73 s of
+simulation there.
+
 **The decoder keeps its 5 ps step.** Its edges on 60 fF are 45 to 85 ps over corners, so a tenth of
 the fastest is 4.5 ps. At tt a 10 ps or 20 ps largest step gave the same delay (524 ps) and an edge of
 62 ps against 63 ps, in 44 s and 26 s against 74 s of simulation, but at 20 ps the simulator took
