@@ -110,7 +110,7 @@ Adjacent codes differ in one pin, so a step between adjacent settings never pass
 Performance
 -----------
 
-Every figure in this datasheet is from the CI run of commit 6027279 (``.ci/run`` in a fresh clone,
+Every figure in this datasheet is from the CI run of commit 4653611 (``.ci/run`` in a fresh clone,
 which runs ``signoff run`` on both configurations at five corners: tt at 1.20 V and 27 C, ss_cold and
 ss_hot at 1.14 V with -40 C and 85 C, ff_cold and ff_hot at 1.26 V with -40 C and 85 C, with the
 passives at their worst or best case beside the slow and fast transistors). The receiver benches
@@ -127,78 +127,78 @@ rows compare the Verilog-A model, fitted at the same corner, with the transistor
      - View
    * - Transimpedance at 100 MHz, setting 3
      - at least 60 dBOhm
-     - 71.24
-     - 70.28 (ff_cold)
+     - 71.45
+     - 70.51 (ff_cold)
      - extracted stage
    * - -3 dB bandwidth, setting 0
      - at least 700 MHz
-     - 1714
-     - 1482 (ss_hot)
+     - 1752
+     - 1508 (ss_hot)
      - extracted stage
    * - -3 dB bandwidth, setting 1
      - at least 700 MHz
-     - 1026
-     - 862 (ss_hot)
+     - 1079
+     - 905 (ss_hot)
      - extracted stage
    * - -3 dB bandwidth, setting 2
      - at least 700 MHz
-     - 946
-     - 796 (ss_hot)
+     - 993
+     - 836 (ss_hot)
      - extracted stage
    * - -3 dB bandwidth, setting 3
      - at least 700 MHz
-     - 900
-     - 749 (ss_hot)
+     - 910
+     - 759 (ss_hot)
      - extracted stage
    * - Peaking, largest over the settings
      - at most 1.5 dB
-     - 0.48 (setting 3)
-     - 0.94 (ss_cold, setting 0)
+     - 0.56 (setting 3)
+     - 1.12 (ss_cold, setting 0)
      - extracted stage
    * - Input-referred noise, 1 to 700 MHz, setting 3
      - at most 250 nA
-     - 208.2
-     - 227.9 (ss_hot)
+     - 194.5
+     - 212.5 (ff_hot)
      - extracted stage
    * - Gain range at 100 MHz, setting 3 over setting 0
      - at least 18 dB
-     - 20.29
-     - 19.62 (ss_hot)
+     - 20.03
+     - 19.36 (ss_hot)
      - extracted stage
    * - Compression of 0.5 mA pp at 100 MHz, setting 0
      - at most 1 dB
-     - 0.14
-     - 0.59 (ss_cold)
+     - 0.33
+     - 0.96 (ss_cold)
      - extracted stage
    * - Power, idle
      - at most 8 mW at tt
-     - 6.30
+     - 6.37
      -
      - extracted stage
    * - Smallest and largest step between adjacent settings
      - 4 to 8 dB
-     - 6.40, 7.19
-     - 6.02 (ff_hot), 7.32 (ff_cold)
+     - 6.15, 7.24
+     - 5.79 (ff_hot), 7.39 (ff_cold)
      - extracted stage
    * - Eye of a 1.25 Gb/s PRBS7, 20 uA pp, setting 3
      - at least 50%
-     - 96.3
+     - 98.5
      -
      - extracted stage
    * - Balance, amplitude and phase, 20 mismatch samples
      - at most 1 dB, 10 deg
-     - 0.76, 3.07 (worst sample)
+     - 0.72, 3.11 (worst sample)
      -
      - extracted stage
    * - Peaking with 0.25 mA of mean photocurrent
      - at most 1.5 dB
-     - 0.66 (setting 3)
-     - 0.89 (ss_cold, setting 0)
+     - 0.88 (setting 3)
+     - 1.16 (ff_cold, setting 3)
      - extracted stage
    * - Phase margin: regulation, CMFB, DC servo
      - at least 45 deg
-     - 53.0, 88.2, 81.4
-     - 49.4 (ss_cold), 86.8 (ff_hot), 78.8 (ff_cold)
+     - 54.7, 87.7, 85.2
+     - 50.8 (ss_cold), 86.4 (ff_hot), 75.3 (ss_cold)
      - extracted stage
    * - Bias start-up
      - at most 10 us
@@ -207,18 +207,18 @@ rows compare the Verilog-A model, fitted at the same corner, with the transistor
      - schematic
    * - Bandwidth with a 2.5 pF photodiode (stretch)
      - at least 300 MHz
-     - 383 (setting 2)
-     - 332 (ss_hot, setting 2)
+     - 393 (setting 2)
+     - 341 (ss_hot, setting 2)
      - extracted stage
    * - Model bandwidth against the transistors, settings 0 to 3
      - at most 10%
-     - 0.89, 0.63, 1.21, 2.23
+     - 0.80, 0.75, 0.86, 2.68
      -
      - model
    * - Eye of the same PRBS7 through the model (stretch)
      - at least 50%
-     - 95.6
-     - 90.7 (ff_cold)
+     - 96.9
+     - 91.8 (ff_cold)
      - model
    * - Decoder: bench failures, unknown outputs after reset
      - 0
@@ -240,11 +240,11 @@ Power
    * - Mean photocurrent
      - Supply power at tt
    * - 0 (idle)
-     - 6.30 mW
+     - 6.37 mW
    * - 0.25 mA
-     - 6.70 mW
+     - 6.81 mW
    * - 0.5 mA
-     - 7.05 mW
+     - 7.14 mW
 
 The DC servo sources the mean photocurrent from VDD, so light adds a little more than its own current
 to the supply current.
@@ -263,36 +263,106 @@ with light.
      - Dark
      - 0.25 mA of mean photocurrent
    * - 0
-     - 28.6 at tt, 110 (ss_cold)
-     - 78.9 at tt, 90.1 (ff_cold)
+     - 27.6 at tt, 51.3 (ss_cold)
+     - 64.5 at tt, 76.4 (ff_cold)
    * - 1
-     - 90.0 at tt, 102 (ss_cold)
-     - 150 at tt, 173 (ff_cold)
+     - 93.5 at tt, 105 (ff_cold)
+     - 137 at tt, 164 (ff_cold)
    * - 2
-     - 101 at tt, 141 (ss_cold)
-     - 232 at tt, 273 (ff_cold)
+     - 108 at tt, 129 (ff_cold)
+     - 212 at tt, 264 (ff_cold)
    * - 3
-     - 127 at tt, 165 (ss_cold)
-     - 377 at tt, 453 (ff_cold)
+     - 137 at tt, 187 (ss_cold)
+     - 350 at tt, 445 (ff_cold)
 
 A run of seven equal bits of a 1.25 Gb/s PRBS7 lasts 5.6 ns and droops by 1 - exp(-2 pi f 5.6 ns),
 which is 1% at 285 kHz, the project's limit for these rows. At setting 3 in light the corner is above
-it at every corner, and that row stands on the pending list.
+it at tt, ff_cold and ff_hot, and that row stands on the pending list.
+
+Light, supply and input range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A link runs in ambient light, a gain loop changes the setting while data flows, and a microcontroller's
+supply carries ripple. These rows are the project's own, run at the five corners on the extracted stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - Worst over corners
+   * - Input-referred noise, setting 3, 100 uA of mean photocurrent
+     - at most 250 nA
+     - 222.0
+     - 239.5 (ff_hot)
+   * - Supply rejection at the outputs, setting 3, 100 kHz to 100 MHz
+     - at least 20 dB
+     - 20.0
+     - 19.5 (ff_cold)
+   * - Supply rejection at the outputs, setting 3, 100 to 700 MHz
+     - at least 0 dB
+     - 1.1
+     - -0.4 (ss_cold)
+   * - 1 dB input point, setting 0, uA pp
+     - at least 500
+     - over 1000
+     - 897 (ss_cold)
+   * - 1 dB input point, setting 1, uA pp
+     - at least 250
+     - 163
+     - 106 (ss_cold)
+   * - 1 dB input point, setting 2, uA pp
+     - at least 120
+     - 177
+     - 113 (ss_cold)
+   * - 1 dB input point, setting 3, uA pp
+     - at least 60
+     - over 120
+     - over 120
+   * - Eye of a 0.5 mA pp 1.25 Gb/s PRBS7, setting 0
+     - at least 70%
+     - 94.3
+     - 83.1 (ss_cold)
+   * - Servo current step between adjacent settings, dark and 0.25 mA
+     - at most 3 uA
+     - 5.67
+     - 10.26 (ff_hot)
+   * - Output offset after a step between adjacent settings, 0.25 mA
+     - at most 5 mV
+     - 7.06
+     - 16.74 (ff_hot)
+   * - Settling of a tone after the same steps
+     - at most 2 us
+     - 0.1
+     - 0.2 (ff_hot)
+
+The photocurrent's own shot noise over the same band is 149.7 nA at 100 uA and is not counted in the
+noise row. The noise rises with the mean because the DC servo's output devices carry it. At ss_hot it
+reaches 250 nA near 200 uA of mean (250.5 nA, and 257.6 nA at 250 uA). The 1 dB points are taken with
+the tone on a mean of the largest tone's half, and a setting that stays within 1 dB up to twice its
+limit reads that size.
 
 Open items
 ~~~~~~~~~~
 
-Four rows miss in this run and stand on the pending list (``signoff/pending``) with their reasons:
+Nine rows miss in this run and stand on the pending list (``signoff/pending``) with their reasons:
 
-- The amplitude balance over 20 mismatch samples at ss_cold reaches 1.32 dB, with 4 samples over 1 dB.
-  At tt the specification's 20 samples stay within 0.76 dB.
-- After a step between adjacent settings in 0.25 mA of light, the output offset reaches 8.1 to 19.6 mV
-  against the project's 5 mV, and the tone settles in 2.3 us against 2 us at ss_cold.
-- The low corner at setting 3 with 0.25 mA of mean photocurrent is 310 to 453 kHz against 285 kHz.
+- The amplitude balance over 20 mismatch samples at ss_cold reaches 1.25 dB, with 2 samples over 1 dB.
+  At tt the specification's 20 samples stay within 0.72 dB.
+- After a step between adjacent settings in 0.25 mA of light, the output offset reaches 7.1 to 16.7 mV
+  against the project's 5 mV, and the servo's current moves by up to 10.3 uA against 3 uA.
+- The low corner at setting 3 with 0.25 mA of mean photocurrent is 249 to 445 kHz against 285 kHz.
+- The 1 dB input points of settings 1 and 2 fall to 106 and 113 uA pp at ss_cold, against 250 and 120.
+- The gain stage's tail leaves saturation at setting 0 at ss_hot (-13.2 mV of margin) and keeps 38.0 mV
+  at ff_hot, against 50 mV.
+- The supply rejection misses 20 dB at ff_cold and ff_hot (19.5 and 19.8 dB) and 0 dB in the band at
+  ss_cold (-0.4 dB).
 
 The crossings outside the signed-off corners (``doc/crossings.rst``) add two more: the nominal balance
 reaches 1.03 dB at ss, 1.26 V and -40 C, and the booster's saturation margin 31.7 mV at ss with bcs
-passives and 85 C (the Crossings document, run of commit 5714234 by ``make crossings``).
+passives and 85 C (the Crossings document, run of commit 5714234 by ``make crossings``). They were not
+run again on this commit.
 
 Plots
 ~~~~~
@@ -305,13 +375,17 @@ Plots
 
    Input-referred noise density at setting 3, tt.
 
+.. figure:: datasheet_noise_light.png
+
+   Input-referred noise at setting 3 against the mean photocurrent, tt and ss_hot.
+
 .. figure:: datasheet_eye.png
 
    Eye of a 1.25 Gb/s PRBS7 of 20 uA pp at setting 3, tt, from the transistors and from the model.
 
 .. figure:: tia_input_layout.png
 
-   The drawn input stage, 74.32 um by 491.00 um (36491 um2).
+   The drawn input stage, 74.32 um by 568.17 um (42227 um2).
 
 Using pontia in a deck
 ----------------------

@@ -1593,9 +1593,13 @@ its sources and drains on Metal1 up to Metal2 tracks above the fingers and its g
 the gate straps, so no Metal2 lies over the fingers. Metal3 trunks join the tracks of one net across the
 rows.
 
-The cell is 74.3 um wide and 491.0 um tall (36,491 um2). ``signoff run signoff/tia_input.toml`` passes
-DRC, LVS, extraction (1,480 fF of wiring), the layout fault and the stage-alone row, which gives
-65.7 dBOhm at tt against 56 dBOhm (``signoff run`` at commit ca802c3). The figures and the floor
+The cell is 74.3 um wide and 568.2 um tall (42,227 um2, the CI run of 4653611). It was 491.0 um tall
+(36,491 um2) before VREF's filter capacitor moved to four NMOS rows of its own, the setting-0 sink and
+the peaking plates' hold switches were added and the regulation pair moved into a well on T. In that
+run ``signoff run signoff/tia_input.toml`` passes DRC, LVS, extraction, the layout fault and the
+stage-alone row, which gives 65.7 dBOhm or more against 56 dBOhm (65.66 dBOhm at ff_hot). The floor
+plan below is that of commit ca802c3, with 1,480 fF of wiring then, and the rows added since are named
+in the sections on supply rejection and gain steps. The figures and the floor
 plan below were first taken on the drawing of commit f8ee87e, which was 92.9 um by 347.5 um. Since then
 the setting-0 copies of MN1A (MN1A0, SA0S) joined row 6, the booster gain switch SA1 and its gate filter
 (RSA1, CSA1) and the second MN1B filter (RGB0, CGB0) were added at the top, and the tail rows went to
