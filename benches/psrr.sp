@@ -2,26 +2,14 @@ pontia supply rejection at the maximum setting, dark
 * SPDX-License-Identifier: Apache-2.0
 .param cpd=0.5p
 
-* RECEIVER UNDER TEST
-* The fixture of benches/receiver.inc, with the supply's small-signal source in series with Vdd.
-.include cells/pontia_rx.spice
-Vdd supply 0 dc {vdd}
-Vripple vdd supply dc 0 ac 1
-xrx vdd 0 in outp outn gain1 gain0 pontia_rx
-
-* PHOTODIODE
-Cpd pd 0 {cpd}
-Rpd pd in 50
-Ipd pd 0 dc 0
-
-* NEXT-STAGE INPUTS
-Clp outp 0 100f
-Cln outn 0 100f
-
+.include benches/receiver.inc
 .include benches/pins_static.inc
+Ipd pd 0 dc 0
 
 .control
 set num_threads=1
+alterparam supply_ac = 1
+reset
 ac dec 40 1e5 7e8
 
 * Supply amplitude over differential output amplitude, with 1 V on the supply

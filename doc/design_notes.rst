@@ -1107,7 +1107,7 @@ which checks the edges and glitches that follow it on transistors.
 Supply rejection
 ----------------
 
-The ``psrr`` bench builds the receiver's fixture with a 1 V small-signal source in series with Vdd,
+The ``psrr`` bench runs the receiver's fixture with a 1 V small-signal amplitude on its Vdd source,
 holds setting 3 in the dark and sweeps 100 kHz to 700 MHz at 40 points a decade. It prints the smallest
 ratio of supply amplitude to differential output amplitude over each window of the rows ``psrr_g3`` and
 ``psrr_g3_band``. The minima are taken over masks of the frequency vector, because a ``.meas`` window
