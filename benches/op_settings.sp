@@ -16,6 +16,7 @@ compose code0 values 0 1 1 0
 compose currents values 0 250e-6
 let source_least = 1e9
 let tail_least = 1e9
+let power_most = -1
 let run = 0
 while run < 8
   let setting = floor(run/2)
@@ -50,11 +51,18 @@ while run < 8
   echo "out_offset_{$tag}_mv = $&offset_mv"
   echo "gain_source_{$tag}_mv = $&source"
   echo "gain_tail_{$tag}_mv = $&tail"
+  * Supply power in the dark; the setting-0 copies and MF0 draw more than the power bench's setting 3
+  if lit = 0
+    let power_mw = -v(vdd)*i(vdd)*1e3
+    echo "power_g{$&setting}_mw = $&power_mw"
+    let power_most = max(power_most, power_mw)
+  end
   let source_least = min(source_least, source)
   let tail_least = min(tail_least, tail)
   let run = run + 1
 end
 echo "gain_source_margin_mv = $&source_least"
 echo "gain_tail_margin_mv = $&tail_least"
+echo "power_settings_mw = $&power_most"
 .endc
 .end

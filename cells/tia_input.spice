@@ -86,15 +86,33 @@ XRLN VDD S2DN VSS rppd w=2u l=7.7u b=0
 
 * GAIN SEGMENTS
 * Switches sit between the two halves of each segment, so their junctions stay off S2DP and S2DN.
+* The segments load the difference of S2DP and S2DN and not their common mode, so at setting 1 a
+* current error between the input devices shows about six times larger as common mode on S2D.
+* Segment 2's switch is therefore split in two, and its midpoint MCM, which sits at the outputs'
+* common mode, is held to VSS by a capacitor: a split termination, which at 100 MHz loads the
+* common mode about as much as the difference.
 XRG1P S2DP G1P VSS rppd w=2u l=5.6u b=0                 ; 728 Ohm a half, on at settings 0 to 2
 XSW1 G1P SW1B G1N VDD sg13_lv_pmos w=5u l=0.13u ng=1
 XRG1N G1N S2DN VSS rppd w=2u l=5.6u b=0
 XRG2P S2DP G2P VSS rppd w=2u l=1.9u b=0                 ; 247 Ohm a half, on at settings 0 and 1
-XSW2 G2P SW2B G2N VDD sg13_lv_pmos w=10u l=0.13u ng=2
+XSW2A G2P SW2B MCM VDD sg13_lv_pmos w=20u l=0.13u ng=4  ; twice the old switch, so the halves in series keep its resistance
+XSW2B MCM SW2B G2N VDD sg13_lv_pmos w=20u l=0.13u ng=4
 XRG2N G2N S2DN VSS rppd w=2u l=1.9u b=0
 XRG3P S2DP G3P VSS rppd w=2u l=1.3u b=0                 ; 169 Ohm a half, on at setting 0
 XSW3 G3P SW3B G3N VDD sg13_lv_pmos w=20u l=0.13u ng=4
 XRG3N G3N S2DN VSS rppd w=2u l=1.3u b=0
+* At setting 0 the capacitor is switched off, because the common-mode load there raises the
+* compression at 0.5 mA pp above its limit at ss_cold. A keeper holds its plate at MCM meanwhile,
+* so it does not jump on the step back into setting 1.
+XSCM MCM SW3 CMC VDD sg13_lv_pmos w=40u l=0.13u ng=8    ; 20 Ohm beside the capacitor's 80 Ohm at 100 MHz
+XCMCM VSS CMC VSS VSS sg13_lv_nmos w=200u l=10u ng=16  ; 20 pF, inverted at the outputs' 0.9 to 1.1 V
+XRKC MCM CMC VSS rppd w=0.5u l=192u b=0                ; 100 kOhm
+* The keepers hold MCM at the outputs' common mode while the switches are off. They are small PMOS
+* devices held on, drawn beside the switch halves, because wiring on G2P and G2N loads S2DP and S2DN
+* at setting 3 almost as much as wiring on the outputs themselves. They carry the capacitor's gate
+* leakage, 0.2 uA at tt and 0.8 uA at ff_hot.
+XKP G2P VSS MCM VDD sg13_lv_pmos w=0.5u l=2u ng=1       ; about 100 kOhm, 200 kOhm across the outputs at setting 3
+XKN MCM VSS G2N VDD sg13_lv_pmos w=0.5u l=2u ng=1
 
 * PEAKING CONTROL
 * A cross-coupled pair whose sources are held by capacitors gives a negative capacitance across the

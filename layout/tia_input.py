@@ -68,11 +68,18 @@ DEVICES = [
     ("SW1",    "pmos", 5.0,   0.13,  1,   1,     "G1P SW1B G1N VDD"),
     ("RG1N",   "rppd", 2.0,   5.6,   1,   1,     "G1N S2DN VSS"),
     ("RG2P",   "rppd", 2.0,   1.9,   1,   1,     "G2P S2DP VSS"),
-    ("SW2",    "pmos", 10.0,  0.13,  2,   2,     "G2P SW2B G2N VDD"),
+    ("SW2A",   "pmos", 20.0,  0.13,  4,   1,     "G2P SW2B MCM VDD"),
+    ("SW2B",   "pmos", 20.0,  0.13,  4,   1,     "MCM SW2B G2N VDD"),
     ("RG2N",   "rppd", 2.0,   1.9,   1,   1,     "G2N S2DN VSS"),
     ("RG3P",   "rppd", 2.0,   1.3,   1,   1,     "G3P S2DP VSS"),
     ("SW3",    "pmos", 20.0,  0.13,  4,   2,     "G3P SW3B G3N VDD"),
     ("RG3N",   "rppd", 2.0,   1.3,   1,   1,     "G3N S2DN VSS"),
+    # split termination of segment 2: its midpoint's capacitor, switch and keepers
+    ("SCM",    "pmos", 40.0,  0.13,  8,   1,     "MCM SW3 CMC VDD"),
+    ("CMCM",   "nmos", 200.0, 10.0,  16,  16,    "VSS CMC VSS VSS"),
+    ("RKC",    "rppd", 0.5,   192.0, 1,   6,     "MCM CMC VSS"),
+    ("KP",     "pmos", 0.5,   2.0,   1,   1,     "G2P VSS MCM VDD"),
+    ("KN",     "pmos", 0.5,   2.0,   1,   1,     "MCM VSS G2N VDD"),
     # peaking control
     ("MXP",    "nmos", 4.0,   0.13,  2,   2,     "S2DP S2DN XP VSS"),
     ("MXN",    "nmos", 4.0,   0.13,  2,   2,     "S2DN S2DP XN VSS"),
@@ -99,7 +106,7 @@ DEVICES = [
 
 # Long bars are cut into a chain of shorter ones, so that the rows stay low. Each cut adds two
 # contact heads of 70 Ohm at 0.5 um, under 1% of these values.
-SERIES = ("RTF", "RX", "RREF", "RRF", "RGB", "RGB0", "RSA1")
+SERIES = ("RTF", "RX", "RREF", "RRF", "RGB", "RGB0", "RSA1", "RKC")
 
 # FLOOR PLAN
 # Rows from the bottom up, each centred on x = 0; a name takes one of its device's units, and a
@@ -119,7 +126,15 @@ SERIES = ("RTF", "RX", "RREF", "RRF", "RGB", "RGB0", "RSA1")
 # - gain segments and their switches: P halves left of the axis, N halves mirrored on the right
 ROWS = [
     ("ptap", "VSS"),
-    ("mos", "CXP2 CXP1 SW3 SW2 SW1 SW2 SW3 CXN1 CXN2 SB0"),
+    ("mos", "CMCM CMCM CMCM CMCM"),
+    ("mos", "CMCM CMCM CMCM CMCM"),
+    ("ptap", "VSS"),
+    ("mos", "CMCM CMCM CMCM CMCM"),
+    ("mos", "CMCM CMCM CMCM CMCM"),
+    ("ptap", "VSS"),
+    ("res", "RKC " * 6),
+    ("ptap", "VSS"),
+    ("mos", "CXP2 CXP1 SW3 KP SW2A SW1 SW2B KN SW3 CXN1 CXN2 SB0 SCM"),
     ("ntap", "VDD"),
     ("res", "DRL RLP RLN RG3P RG2P RG1P RG1N RG2N RG3N RLN RLP DRL"),
     ("ptap", "VSS"),
