@@ -65,12 +65,12 @@ DEVICES = [
     ("RLP",    "rppd", 2.0,   7.7,   1,   2,     "VDD S2DP VSS"),
     ("RLN",    "rppd", 2.0,   7.7,   1,   2,     "VDD S2DN VSS"),
     ("RG1P",   "rppd", 2.0,   5.6,   1,   1,     "G1P S2DP VSS"),
-    ("SW1",    "pmos", 5.0,   0.13,  1,   1,     "G1P SW1B G1N VDD"),
+    ("SW1",    "pmos", 5.0,   0.13,  2,   2,     "G1P SW1B G1N VDD"),
     ("RG1N",   "rppd", 2.0,   5.6,   1,   1,     "G1N S2DN VSS"),
-    ("RG2P",   "rppd", 2.0,   1.9,   1,   1,     "G2P S2DP VSS"),
-    ("SW2A",   "pmos", 20.0,  0.13,  4,   1,     "G2P SW2B MCM VDD"),
-    ("SW2B",   "pmos", 20.0,  0.13,  4,   1,     "MCM SW2B G2N VDD"),
-    ("RG2N",   "rppd", 2.0,   1.9,   1,   1,     "G2N S2DN VSS"),
+    ("RG2P",   "rppd", 2.0,   0.95,   1,   1,     "G2P S2DP VSS"),
+    ("SW2A",   "pmos", 10.0,  0.13,  2,   1,     "G2P SW2B MCM VDD"),
+    ("SW2B",   "pmos", 10.0,  0.13,  2,   1,     "MCM SW2B G2N VDD"),
+    ("RG2N",   "rppd", 2.0,   0.95,   1,   1,     "G2N S2DN VSS"),
     ("RG3P",   "rppd", 2.0,   1.3,   1,   1,     "G3P S2DP VSS"),
     ("SW3",    "pmos", 20.0,  0.13,  4,   2,     "G3P SW3B G3N VDD"),
     ("RG3N",   "rppd", 2.0,   1.3,   1,   1,     "G3N S2DN VSS"),
@@ -133,8 +133,10 @@ ROWS = [
     ("mos", "CMCM CMCM CMCM CMCM"),
     ("ptap", "VSS"),
     ("res", "RKC " * 6),
-    ("ptap", "VSS"),
-    ("mos", "CXP2 CXP1 SW3 KP SW2A SW1 SW2B KN SW3 CXN1 CXN2 SB0 SCM"),
+    ("ntap", "VDD"),
+    ("mos", "SCM"),
+    ("ntap", "VDD"),
+    ("mos", "CXP2 CXP1 SW3 SW1 KP SW2A SW2B KN SW1 SW3 CXN1 CXN2 SB0"),
     ("ntap", "VDD"),
     ("res", "DRL RLP RLN RG3P RG2P RG1P RG1N RG2N RG3N RLN RLP DRL"),
     ("ptap", "VSS"),
@@ -190,7 +192,7 @@ ROWS = [
 # Tracks nearest the devices, in this order, with wider spacing around the nets that cost bandwidth
 # or noise. Matched nets sit side by side and get mirrored tracks of equal length.
 FIRST = ["IN", "GA", "D2A", "D2B", "S2DP", "S2DN", "F"]
-SENSITIVE = {"IN", "GA", "D2A", "S2DP", "S2DN", "F"}
+SENSITIVE = {"IN", "GA", "D2A", "S2DP", "S2DN", "F", "G1P", "G1N", "G2P", "G2N", "G3P", "G3N"}
 MATCHED = [("D2A", "D2B"), ("S2DP", "S2DN"), ("XP", "XN"), ("CP1", "CN1"), ("CP2", "CN2"),
            ("G1P", "G1N"), ("G2P", "G2N"), ("G3P", "G3N")]
 
