@@ -94,10 +94,10 @@ XRLN VDD S2DN VSS rppd w=2u l=7.7u b=0
 XRG1P S2DP G1P VSS rppd w=2u l=5.6u b=0                 ; 728 Ohm a half, on at settings 0 to 2
 XSW1 G1P SW1B G1N VDD sg13_lv_pmos w=5u l=0.13u ng=1
 XRG1N G1N S2DN VSS rppd w=2u l=5.6u b=0
-XRG2P S2DP G2P VSS rppd w=2u l=0.95u b=0                ; 124 Ohm a half, on at settings 0 and 1; with the two switch halves, 247 Ohm as before
-XSW2A G2P SW2B MCM VDD sg13_lv_pmos w=10u l=0.13u ng=2  ; as the old switch, so G2P and G2N keep its junction
-XSW2B MCM SW2B G2N VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XRG2N G2N S2DN VSS rppd w=2u l=0.95u b=0
+XRG2P S2DP G2P VSS rppd w=2u l=1.9u b=0                 ; 247 Ohm a half, on at settings 0 and 1
+XSW2A G2P SW2B MCM VDD sg13_lv_pmos w=20u l=0.13u ng=4  ; twice the old switch, so the halves in series keep its resistance
+XSW2B MCM SW2B G2N VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XRG2N G2N S2DN VSS rppd w=2u l=1.9u b=0
 XRG3P S2DP G3P VSS rppd w=2u l=1.3u b=0                 ; 169 Ohm a half, on at setting 0
 XSW3 G3P SW3B G3N VDD sg13_lv_pmos w=20u l=0.13u ng=4
 XRG3N G3N S2DN VSS rppd w=2u l=1.3u b=0
