@@ -1391,6 +1391,131 @@ balance_gain_corners       ss_cold   0.67 dB
 ``signoff run signoff/tia_input.toml`` passes with the pair's well on T (DRC, LVS, extraction,
 41,207 um2).
 
+Balance at the lower settings
+-----------------------------
+
+**At setting 0 the outputs were in phase, and at setting 1 they were up to 2 dB apart.** The balance rows
+ran at setting 3 alone, and nothing looked at S2D at settings 0 to 2. The ``balance_settings`` bench now
+gives the amplitude and phase balance at S2D at settings 0, 1 and 2 at 100 MHz at every corner (``signoff
+sim`` at 2ea832e, extracted): 15.4 to 28.6 dB and 141 to 179 degrees at setting 0, 1.63 to 1.93 dB at
+ss_cold, ss_hot and ff_cold at setting 1 with up to 12.0 degrees at ss_cold, and within 0.81 dB and 5.8
+degrees at setting 2.
+
+The cause is the load, not only the currents. With iA the current of MN1A and its copies into S2DP and
+k iA the antiphase current into S2DN, Zc the impedance that each output sees for the common mode and Zd
+that for the difference (half of the differential load), the outputs' common mode against their
+difference is ::
+
+  (vP + vN) / (vP - vN) = c Zc / Zd,   c = (1 - k) / (1 + k)
+
+and an amplitude error of 1 dB is a real part of 0.057, a phase error of 10 degrees an imaginary part of
+0.087. The gain segments sit across the outputs and load only the difference, so Zc stays at the 1 kOhm
+load while Zd falls: Zc / Zd = 1000 / (1000 || 728) = 2.4 at setting 2, 6.4 at setting 1 (with 247 Ohm)
+and 12.3 at setting 0 (with 169 Ohm). The settings-2 figures give c from -0.020 + 0.019j (ss_cold) to
++0.019 + 0.017j (ss_hot): MN1B in weak inversion and MN1A in strong inversion drift apart with
+temperature, and the antiphase current lags by about one degree. Times 6.4 that is 0.13, or 2.2 dB, at
+setting 1, as simulated (2.0 dB at ss_cold, scratch deck on the schematic stage). At setting 0 the
+current itself falls short as well: the three copies of MN1B load F with three times MN1B's
+transconductance and no copy of MF drives them, so the gain alpha from GA to F falls from 0.48 to 0.33
+(op and AC at tt), and the booster's gain cut at setting 0 takes A / (1 + A) from 0.93 to 0.82. c is then
+about 0.10, and times 12.3 the common mode outweighs the difference.
+
+**Fix: a split termination on segment 2.** Segment 2's switch is split into two halves, each twice the
+old width so that the segment keeps its resistance, and their midpoint MCM, which sits at the outputs'
+common mode, is held to VSS by a 20 pF MOS capacitor. At 100 MHz the capacitor is 80 Ohm, and the common
+mode sees 1000 || (247 + 2 x 80 + the switches) = about 300 Ohm at setting 1, so Zc / Zd falls from 6.4
+to about 1.9. The simulation gives 2.6 times less common mode at setting 1 (0.153 to 0.058 at ss_cold,
+extracted), against 3.4 from the expression. The capacitor is switched off at setting 0 by a PMOS on SW3,
+and a 100 kOhm keeper holds its plate at MCM meanwhile. Two small PMOS devices held on (0.5 um by 2 um)
+keep MCM at the outputs' common mode while segment 2 is off; they carry the capacitor's gate leakage, 0.2
+uA at tt and 0.8 uA at ff_hot. Setting 1 now holds within 1 dB and 10 degrees at every corner
+(``balance_settings``, extracted, commit 2ea832e before and 4f07826 after):
+
+========  ======================  ======================  ======================  ======================
+Corner    Setting 1 before        Setting 1 after         Setting 2 before        Setting 2 after
+========  ======================  ======================  ======================  ======================
+tt        0.24 dB, 9.4 deg        0.04 dB, 3.7 deg        0.02 dB, 4.8 deg        0.01 dB, 5.2 deg
+ss_cold   1.93 dB, 12.0 deg       0.67 dB, 5.0 deg        0.81 dB, 5.8 deg        0.79 dB, 6.2 deg
+ss_hot    1.63 dB, 9.6 deg        0.68 dB, 3.7 deg        0.79 dB, 5.2 deg        0.80 dB, 5.6 deg
+ff_cold   1.80 dB, 9.6 deg        0.57 dB, 4.0 deg        0.67 dB, 4.5 deg        0.66 dB, 4.9 deg
+ff_hot    0.78 dB, 8.0 deg        0.34 dB, 2.8 deg        0.47 dB, 4.1 deg        0.47 dB, 4.4 deg
+========  ======================  ======================  ======================  ======================
+
+Setting 0 reads 15.6 to 32.1 dB and 162 to 177 degrees after, as before.
+
+The split termination acts only where the capacitor is small against the segment. At setting 1 at ss_cold
+the amplitude error is 0.97 dB at 20 MHz and 1.44 dB at 10 MHz, against 2.2 dB at every frequency before
+(scratch AC sweep on the schematic stage, ss_cold and ff_cold alike). The rows are at 100 MHz.
+
+**Setting 0 stays open.** The attempts, on the schematic stage with a scratch copy of the balance deck
+unless noted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 24 20
+
+   * - Attempt
+     - Setting 0 at S2D
+     - Cost
+   * - None (commit 2ea832e, extracted)
+     - 15.4 to 28.6 dB
+     - -
+   * - One more MF (18 um) at setting 0 with a drain switch, F sink 263 Ohm
+     - 6.0 to 14.4 dB
+     - 0.7 mA at setting 0
+   * - Two more MF at setting 0 (alpha back to 0.48)
+     - 0.33 to 6.6 dB
+     - 7.94 mW at tt
+   * - Two more MF, and the split termination on segments 2 and 3 with 20 pF
+     - 0.30 to 1.55 dB
+     - 7.94 mW at tt
+   * - One more MF, and the split termination on segments 2 and 3 with 20 pF (extracted)
+     - 1.46 to 2.63 dB, 0.0 to 7.0 deg
+     - compression 1.87 dB at ss_cold
+   * - The one before on the schematic, centred: booster cut XRA0 at 3 and 4 kOhm, MN1B's copies 1.1
+       and 1.2 times wider, MF's copy switched at its source
+     - up to 0.45 dB better (XRA0), no change (copies), 0.5 dB worse (source switch)
+     - -
+
+Restoring alpha with resistive sinks on F costs about twice MF's current, because the sinks load F as
+much as the copies do. More decisive is the compression row at setting 0: the antiphase side expands with
+its square law, as at setting 1 (Input range), and the weak antiphase drive at setting 0 is part of why
+compression stays at 0.96 dB at ss_cold. With one more MF and the split on segments 2 and 3 the
+compression bench read 1.88 dB at ss_cold, with that split alone 1.28 dB, and with segment 2's split
+alone 1.21 dB (``compress`` at ss_cold, schematic), against the limit of 1 dB. Setting 0 therefore keeps
+its old antiphase branch, and the split termination's capacitor is off there. ``balance_gain_g0`` stays
+on the pending list with this cause; the phase at setting 0 is also unmet.
+
+**Switch halves of the old width broke setting 0.** A first cut of the split used halves of the old
+switch's width, with the resistors shortened from 247 to 124 Ohm to keep the segment's resistance. That
+kept the switches' junctions on G2P and G2N as before and gave setting 3 740 MHz at ss_hot, but the PMOS
+switches then carried half of the segment's resistance, and their resistance moves with the swing:
+compression rose to 1.07 dB and setting 0's 1 dB input point fell from 897 to 480 uA pp at ss_cold
+(``compress`` and ``in_1db``, extracted). Halves of twice the width keep the switches' share as before
+(0.96 dB, 896 uA pp).
+
+**The split cost bandwidth at setting 3.** The first drawn split gave bw_g3 at ss_hot 700.2 MHz against
+758.9 before (``ac``, extracted), while the schematic stage lost only 17 MHz. Its keepers were long rppd
+bars in a row of their own, which put 8 fF of trunk on each output; moved to G2P and G2N they gave 700.4
+MHz, and as small PMOS devices beside the switches 709.9 MHz. Taking the extracted netlist apart showed
+the cause: the wiring of the segments' inner nodes G1P to G3N. At 700 MHz those nodes load S2DP and S2DN
+through their resistors almost as if they sat on the outputs, and the new devices lengthened their tracks
+and coupled them to each other and to MCM; with the capacitors of those nets taken out of both extracted
+netlists, the old and the new stage differed by 2% at 700 MHz instead of 8%. The segment nets are now
+spaced as sensitive nets in the layout, and bw_g3 at ss_hot is 721.6 MHz (740.2 with the halves of the
+old width above). Keepers 6 um long, which should have loaded the outputs less, gave 701.3 MHz, because
+the longer devices moved the tracks again. The cell grew from 568 to 710 um in height, most of it the 20
+pF capacitor.
+
+**The supply rejection rows are now met.** psrr_g3 reads 20.15 dB at ff_cold (19.50 in the CI run of
+4653611) and psrr_g3_band 0.26 dB at ss_cold (-0.44), ``signoff sim`` of psrr at 4f07826. Taking the
+keepers out of the extracted netlist lowers the band figure at ss_cold to 0.04 dB, and switching the
+capacitor off to 0.24 dB; the rest of the change was not traced.
+
+**Power at setting 0.** The ``op_settings`` bench now prints the supply power at each setting in the
+dark, and the ``power_settings`` row bounds the largest at tt by the specification's 8 mW: 6.67 mW, at
+setting 0.
+
 Model
 -----
 

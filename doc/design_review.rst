@@ -291,3 +291,8 @@ list with its figure, and the table says so.
      - Fixed. The results are written from one run by their generator, which counts only the worst
        corner's samples. The licence is Apache-2.0.
      - ``tests/test_results.py``.
+   * - Found later: outputs in phase at setting 0, 1.9 dB apart at setting 1, unseen by any row.
+     - Serious
+     - A split termination on segment 2 meets setting 1. Setting 0 stays open: restoring its
+       antiphase current broke compression.
+     - ``balance_settings`` rows, every corner.
