@@ -10,9 +10,11 @@ devices, rppd resistors and a few standard cells.
 The input stage is a cross-coupled modified regulated cascode. Its input device MN1A takes the
 photocurrent at its source and is driven at its gate by a booster, so the input impedance stays low
 while MN1A's transconductance, and with it its noise, stays small. A copy of MN1A's gate drives the source
-of the antiphase device MN1B, so the stage gives two balanced outputs with no dummy stage and no coupling
-capacitor. Triode PMOS segments across the outputs set the gain, and a switched cross-coupled pair moves
-the output pole out at the highest setting.
+of the antiphase device MN1B, so the stage gives two outputs in antiphase with no dummy stage and no
+coupling capacitor. Triode PMOS segments across the outputs set the gain, and a switched cross-coupled
+pair moves the output pole out at the highest setting. The outputs are balanced within 1 dB and 10
+degrees at 100 MHz at settings 1, 2 and 3 at every corner with no mismatch. At setting 0 the antiphase
+current falls short and the outputs are not balanced (Open items).
 
 Block diagram
 -------------
@@ -110,7 +112,7 @@ Adjacent codes differ in one pin, so a step between adjacent settings never pass
 Performance
 -----------
 
-Every figure in this datasheet is from the CI run of commit 4653611 (``.ci/run`` in a fresh clone,
+Every figure in this datasheet is from the CI run of commit 61ce370 (``.ci/run`` in a fresh clone,
 which runs ``signoff run`` on both configurations at five corners: tt at 1.20 V and 27 C, ss_cold and
 ss_hot at 1.14 V with -40 C and 85 C, ff_cold and ff_hot at 1.26 V with -40 C and 85 C, with the
 passives at their worst or best case beside the slow and fast transistors). The receiver benches
@@ -127,43 +129,43 @@ rows compare the Verilog-A model, fitted at the same corner, with the transistor
      - View
    * - Transimpedance at 100 MHz, setting 3
      - at least 60 dBOhm
-     - 71.45
-     - 70.51 (ff_cold)
+     - 71.29
+     - 70.32 (ff_cold)
      - extracted stage
    * - -3 dB bandwidth, setting 0
      - at least 700 MHz
-     - 1752
-     - 1508 (ss_hot)
+     - 1744
+     - 1501 (ss_hot)
      - extracted stage
    * - -3 dB bandwidth, setting 1
      - at least 700 MHz
-     - 1079
+     - 1078
      - 905 (ss_hot)
      - extracted stage
    * - -3 dB bandwidth, setting 2
      - at least 700 MHz
-     - 993
-     - 836 (ss_hot)
+     - 974
+     - 821 (ss_hot)
      - extracted stage
    * - -3 dB bandwidth, setting 3
      - at least 700 MHz
-     - 910
-     - 759 (ss_hot)
+     - 866
+     - 722 (ss_hot)
      - extracted stage
    * - Peaking, largest over the settings
      - at most 1.5 dB
-     - 0.56 (setting 3)
-     - 1.12 (ss_cold, setting 0)
+     - 0.52 (setting 0)
+     - 1.11 (ss_cold, setting 0)
      - extracted stage
    * - Input-referred noise, 1 to 700 MHz, setting 3
      - at most 250 nA
-     - 194.5
-     - 212.5 (ff_hot)
+     - 195.7
+     - 213.8 (ff_hot)
      - extracted stage
    * - Gain range at 100 MHz, setting 3 over setting 0
      - at least 18 dB
-     - 20.03
-     - 19.36 (ss_hot)
+     - 19.87
+     - 19.23 (ss_hot)
      - extracted stage
    * - Compression of 0.5 mA pp at 100 MHz, setting 0
      - at most 1 dB
@@ -177,28 +179,28 @@ rows compare the Verilog-A model, fitted at the same corner, with the transistor
      - extracted stage
    * - Smallest and largest step between adjacent settings
      - 4 to 8 dB
-     - 6.15, 7.24
-     - 5.79 (ff_hot), 7.39 (ff_cold)
+     - 6.17, 7.13
+     - 5.82 (ff_hot), 7.25 (ff_cold)
      - extracted stage
    * - Eye of a 1.25 Gb/s PRBS7, 20 uA pp, setting 3
      - at least 50%
-     - 98.5
+     - 98.0
      -
      - extracted stage
    * - Balance, amplitude and phase, 20 mismatch samples
      - at most 1 dB, 10 deg
-     - 0.72, 3.11 (worst sample)
+     - 0.73, 3.38 (worst sample)
      -
      - extracted stage
    * - Peaking with 0.25 mA of mean photocurrent
      - at most 1.5 dB
-     - 0.88 (setting 3)
-     - 1.16 (ff_cold, setting 3)
+     - 0.86 (setting 3)
+     - 1.13 (ff_cold, setting 3)
      - extracted stage
    * - Phase margin: regulation, CMFB, DC servo
      - at least 45 deg
-     - 54.7, 87.7, 85.2
-     - 50.8 (ss_cold), 86.4 (ff_hot), 75.3 (ss_cold)
+     - 54.6, 87.7, 85.6
+     - 50.7 (ss_cold), 86.4 (ff_hot), 75.3 (ss_cold)
      - extracted stage
    * - Bias start-up
      - at most 10 us
@@ -207,18 +209,18 @@ rows compare the Verilog-A model, fitted at the same corner, with the transistor
      - schematic
    * - Bandwidth with a 2.5 pF photodiode (stretch)
      - at least 300 MHz
-     - 393 (setting 2)
-     - 341 (ss_hot, setting 2)
+     - 390 (setting 2)
+     - 338 (ss_hot, setting 2)
      - extracted stage
    * - Model bandwidth against the transistors, settings 0 to 3
      - at most 10%
-     - 0.80, 0.75, 0.86, 2.68
+     - 0.71, 0.78, 0.86, 3.05
      -
      - model
    * - Eye of the same PRBS7 through the model (stretch)
      - at least 50%
-     - 96.9
-     - 91.8 (ff_cold)
+     - 97.2
+     - 94.0 (ss_cold)
      - model
    * - Decoder: bench failures, unknown outputs after reset
      - 0
@@ -247,7 +249,8 @@ Power
      - 7.14 mW
 
 The DC servo sources the mean photocurrent from VDD, so light adds a little more than its own current
-to the supply current.
+to the supply current. The table is at setting 3. At setting 0 the input devices' copies draw
+0.25 mA more, 6.67 mW idle at tt, the most of the four settings.
 
 Low-frequency corner
 ~~~~~~~~~~~~~~~~~~~~
@@ -263,17 +266,17 @@ with light.
      - Dark
      - 0.25 mA of mean photocurrent
    * - 0
-     - 27.6 at tt, 51.3 (ss_cold)
-     - 64.5 at tt, 76.4 (ff_cold)
+     - 27.6 at tt, 51.4 (ss_cold)
+     - 64.6 at tt, 76.4 (ff_cold)
    * - 1
-     - 93.5 at tt, 105 (ff_cold)
+     - 93.6 at tt, 105 (ff_cold)
      - 137 at tt, 164 (ff_cold)
    * - 2
      - 108 at tt, 129 (ff_cold)
-     - 212 at tt, 264 (ff_cold)
+     - 211 at tt, 263 (ff_cold)
    * - 3
-     - 137 at tt, 187 (ss_cold)
-     - 350 at tt, 445 (ff_cold)
+     - 136 at tt, 185 (ss_cold)
+     - 346 at tt, 438 (ff_cold)
 
 A run of seven equal bits of a 1.25 Gb/s PRBS7 lasts 5.6 ns and droops by 1 - exp(-2 pi f 5.6 ns),
 which is 1% at 285 kHz, the project's limit for these rows. At setting 3 in light the corner is above
@@ -294,52 +297,68 @@ supply carries ripple. These rows are the project's own, run at the five corners
      - Worst over corners
    * - Input-referred noise, setting 3, 100 uA of mean photocurrent
      - at most 250 nA
-     - 222.0
-     - 239.5 (ff_hot)
+     - 223.2
+     - 240.7 (ff_hot)
    * - Supply rejection at the outputs, setting 3, 100 kHz to 100 MHz
      - at least 20 dB
-     - 20.0
-     - 19.5 (ff_cold)
+     - 20.5
+     - 20.1 (ff_cold)
    * - Supply rejection at the outputs, setting 3, 100 to 700 MHz
      - at least 0 dB
-     - 1.1
-     - -0.4 (ss_cold)
+     - 1.7
+     - 0.3 (ss_cold)
    * - 1 dB input point, setting 0, uA pp
      - at least 500
      - over 1000
-     - 897 (ss_cold)
+     - 896 (ss_cold)
    * - 1 dB input point, setting 1, uA pp
      - at least 250
-     - 163
-     - 106 (ss_cold)
+     - 161
+     - 104 (ss_cold)
    * - 1 dB input point, setting 2, uA pp
      - at least 120
-     - 177
-     - 113 (ss_cold)
+     - 176
+     - 112 (ss_cold)
    * - 1 dB input point, setting 3, uA pp
      - at least 60
      - over 120
      - over 120
    * - Eye of a 0.5 mA pp 1.25 Gb/s PRBS7, setting 0
      - at least 70%
-     - 94.3
-     - 83.1 (ss_cold)
+     - 94.5
+     - 83.2 (ss_cold)
    * - Servo current step between adjacent settings, dark and 0.25 mA
      - at most 3 uA
      - 5.67
-     - 10.26 (ff_hot)
+     - 10.30 (ff_hot)
    * - Output offset after a step between adjacent settings, 0.25 mA
      - at most 5 mV
-     - 7.06
-     - 16.74 (ff_hot)
+     - 8.01
+     - 18.51 (ff_hot)
    * - Settling of a tone after the same steps
      - at most 2 us
      - 0.1
      - 0.2 (ff_hot)
+   * - Balance of the input stage's outputs at 100 MHz, setting 1, no mismatch
+     - at most 1 dB, 10 deg
+     - 0.04, 3.7
+     - 0.68 (ss_hot), 5.0 (ss_cold)
+   * - The same, setting 2
+     - at most 1 dB, 10 deg
+     - 0.01, 5.2
+     - 0.80 (ss_hot), 6.2 (ss_cold)
+   * - The same, setting 0
+     - at most 1 dB, 10 deg
+     - 18.2, 174
+     - 32.1 (ss_cold), 177 (ss_hot)
+   * - Supply power in the dark, largest over the settings
+     - at most 8 mW at tt
+     - 6.67 (setting 0)
+     -
 
 The photocurrent's own shot noise over the same band is 149.7 nA at 100 uA and is not counted in the
 noise row. The noise rises with the mean because the DC servo's output devices carry it. At ss_hot it
-reaches 250 nA near 200 uA of mean (250.5 nA, and 257.6 nA at 250 uA). The 1 dB points are taken with
+reaches 250 nA a little below 200 uA of mean (251.7 nA at 200 uA and 258.8 nA at 250 uA). The 1 dB points are taken with
 the tone on a mean of the largest tone's half, and a setting that stays within 1 dB up to twice its
 limit reads that size.
 
@@ -348,16 +367,17 @@ Open items
 
 Nine rows miss in this run and stand on the pending list (``signoff/pending``) with their reasons:
 
-- The amplitude balance over 20 mismatch samples at ss_cold reaches 1.25 dB, with 2 samples over 1 dB.
-  At tt the specification's 20 samples stay within 0.72 dB.
-- After a step between adjacent settings in 0.25 mA of light, the output offset reaches 7.1 to 16.7 mV
+- At setting 0 the input stage's outputs are not balanced: 15.6 to 32.1 dB apart and 162 to 177 degrees
+  from antiphase at 100 MHz with no mismatch, against 1 dB and 10 degrees. The antiphase current falls
+  short there, and restoring it raised the compression at 0.5 mA pp above its limit.
+- The amplitude balance over 20 mismatch samples at ss_cold, setting 3, reaches 1.24 dB, with 2 samples
+  over 1 dB. At tt the specification's 20 samples stay within 0.73 dB.
+- After a step between adjacent settings in 0.25 mA of light, the output offset reaches 8.0 to 18.5 mV
   against the project's 5 mV, and the servo's current moves by up to 10.3 uA against 3 uA.
-- The low corner at setting 3 with 0.25 mA of mean photocurrent is 249 to 445 kHz against 285 kHz.
-- The 1 dB input points of settings 1 and 2 fall to 106 and 113 uA pp at ss_cold, against 250 and 120.
-- The gain stage's tail leaves saturation at setting 0 at ss_hot (-13.2 mV of margin) and keeps 38.0 mV
+- The low corner at setting 3 with 0.25 mA of mean photocurrent is 246 to 438 kHz against 285 kHz.
+- The 1 dB input points of settings 1 and 2 fall to 104 and 112 uA pp at ss_cold, against 250 and 120.
+- The gain stage's tail leaves saturation at setting 0 at ss_hot (-13.2 mV of margin) and keeps 37.9 mV
   at ff_hot, against 50 mV.
-- The supply rejection misses 20 dB at ff_cold and ff_hot (19.5 and 19.8 dB) and 0 dB in the band at
-  ss_cold (-0.4 dB).
 
 The crossings outside the signed-off corners (``doc/crossings.rst``) add two more: the nominal balance
 reaches 1.03 dB at ss, 1.26 V and -40 C, and the booster's saturation margin 31.7 mV at ss with bcs

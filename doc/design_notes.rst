@@ -1512,6 +1512,11 @@ pF capacitor.
 keepers out of the extracted netlist lowers the band figure at ss_cold to 0.04 dB, and switching the
 capacitor off to 0.24 dB; the rest of the change was not traced.
 
+**The step from setting 0 to 1 moves the output a little more.** The capacitor is switched in at that
+step, and the gain-step bench reads 8.01 mV at tt against 6.93 before (``signoff sim`` of gain_step at
+tt on both stages) and 18.51 mV at ff_hot against 16.74 (CI runs of 61ce370 and 4653611). The row was
+already missed at every corner and stays on the pending list.
+
 **Power at setting 0.** The ``op_settings`` bench now prints the supply power at each setting in the
 dark, and the ``power_settings`` row bounds the largest at tt by the specification's 8 mW: 6.67 mW, at
 setting 0.
