@@ -379,6 +379,9 @@ Nine rows miss in this run and stand on the pending list (``signoff/pending``) w
 - The gain stage's tail leaves saturation at setting 0 at ss_hot (-13.2 mV of margin) and keeps 37.9 mV
   at ff_hot, against 50 mV.
 
+The servo's reserve row is taken at setting 3. At settings 0 and 1 in the dark the servo's sink runs out
+in some mismatch samples at tt and ss_cold, and the output offset is then not nulled.
+
 The crossings outside the signed-off corners (``doc/crossings.rst``) add two more: the nominal balance
 reaches 1.03 dB at ss, 1.26 V and -40 C, and the booster's saturation margin 31.7 mV at ss with bcs
 passives and 85 C (the Crossings document, run of commit 5714234 by ``make crossings``). They were not

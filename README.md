@@ -164,6 +164,9 @@ gain stage's headroom at every setting (`gain_source_margin`, `gain_tail_margin`
 input stage's outputs at settings 0, 1 and 2 (`balance_gain_g0` to `balance_phase_g2`) and the supply
 power at every setting (`power_settings`) have rows of their own.
 
+The servo's reserve (`servo_reserve`) is taken at setting 3. At settings 0 and 1 in the dark the servo's
+sink runs out in some mismatch samples at tt and ss_cold, and the output offset is then not nulled.
+
 The Verilog-A model (`model/pontia_rx.va`) is fitted at each corner by the `model` bench from the
 blocks' responses in place, compiled with OpenVAF and compared with the transistors in the same bench.
 Its rows above are `model_bw_g0` to `model_bw_g3`, `eye_model` and `model_zt_max`.
