@@ -104,14 +104,14 @@ XRG3N G3N S2DN VSS rppd w=2u l=1.3u b=0
 * At setting 0 the capacitor is switched off, because the common-mode load there raises the
 * compression at 0.5 mA pp above its limit at ss_cold. A keeper holds its plate at MCM meanwhile,
 * so it does not jump on the step back into setting 1.
-XSCM MCM SW3 CMC VDD sg13_lv_pmos w=40u l=0.13u ng=8    ; 20 Ohm beside the capacitor's 80 Ohm at 100 MHz
+XSCM MCM SW3 CMC VDD sg13_lv_pmos w=40u l=0.13u ng=8    ; 48 to 68 Ohm beside the capacitor's 80 Ohm at 100 MHz
 XCMCM VSS CMC VSS VSS sg13_lv_nmos w=200u l=10u ng=16  ; 20 pF, inverted at the outputs' 0.9 to 1.1 V
 XRKC MCM CMC VSS rppd w=0.5u l=192u b=0                ; 100 kOhm
 * The keepers hold MCM at the outputs' common mode while the switches are off. They are small PMOS
 * devices held on, drawn beside the switch halves, because wiring on G2P and G2N loads S2DP and S2DN
 * at setting 3 almost as much as wiring on the outputs themselves. They carry the capacitor's gate
 * leakage, 0.2 uA at tt and 0.8 uA at ff_hot.
-XKP G2P VSS MCM VDD sg13_lv_pmos w=0.5u l=2u ng=1       ; about 100 kOhm, 200 kOhm across the outputs at setting 3
+XKP G2P VSS MCM VDD sg13_lv_pmos w=0.5u l=2u ng=1       ; 47 to 62 kOhm, about 110 kOhm across the outputs at setting 3
 XKN MCM VSS G2N VDD sg13_lv_pmos w=0.5u l=2u ng=1
 
 * PEAKING CONTROL

@@ -1422,10 +1422,11 @@ about 0.10, and times 12.3 the common mode outweighs the difference.
 
 **Fix: a split termination on segment 2.** Segment 2's switch is split into two halves, each twice the
 old width so that the segment keeps its resistance, and their midpoint MCM, which sits at the outputs'
-common mode, is held to VSS by a 20 pF MOS capacitor. At 100 MHz the capacitor is 80 Ohm, and the common
-mode sees 1000 || (247 + 2 x 80 + the switches) = about 300 Ohm at setting 1, so Zc / Zd falls from 6.4
-to about 1.9. The simulation gives 2.6 times less common mode at setting 1 (0.153 to 0.058 at ss_cold,
-extracted), against 3.4 from the expression. The capacitor is switched off at setting 0 by a PMOS on SW3,
+common mode, is held to VSS by a 20 pF MOS capacitor. At 100 MHz the capacitor is -j80 Ohm, the switch half
+119 Ohm and the capacitor's switch 59 Ohm (op at tt), and each output sees for its common mode
+1000 || (247 + 119 + 2 (59 - j80)), about 340 Ohm, at setting 1, so Zc / Zd falls from 6.4 to about 2.2.
+The simulation gives 2.6 times less common mode at setting 1 (0.153 to 0.058 at ss_cold, extracted),
+against 2.9 from the expression. The capacitor is switched off at setting 0 by a PMOS on SW3,
 and a 100 kOhm keeper holds its plate at MCM meanwhile. Two small PMOS devices held on (0.5 um by 2 um)
 keep MCM at the outputs' common mode while segment 2 is off; they carry the capacitor's gate leakage, 0.2
 uA at tt and 0.8 uA at ff_hot. Setting 1 now holds within 1 dB and 10 degrees at every corner
