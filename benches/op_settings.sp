@@ -51,7 +51,7 @@ while run < 8
   echo "out_offset_{$tag}_mv = $&offset_mv"
   echo "gain_source_{$tag}_mv = $&source"
   echo "gain_tail_{$tag}_mv = $&tail"
-  * Supply power in the dark; the setting-0 copies and MF0 draw more than the power bench's setting 3
+  * Supply power in the dark; the setting-0 copies draw more than at the power bench's setting 3
   if lit = 0
     let power_mw = -v(vdd)*i(vdd)*1e3
     echo "power_g{$&setting}_mw = $&power_mw"
